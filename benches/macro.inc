@@ -1,0 +1,54 @@
+* Whole macro with its bench sources, loads and start-up noise
+* Supplies
+vvin vin_src 0 {vdd}
+rvin vin_src vin 0.2
+vvddl vddl_src 0 {vddl}
+rvddl vddl_src vddl 0.5
+
+* Reference current
+iiref 0 iref 20u
+riref iref 0 10meg
+
+* Clock, reset and wake request
+vclk clk_src 0 pulse(0 {vddl} 2n 200p 200p 4.8n 10n)
+rclk clk_src clk 50
+vrst rst_src 0 pwl(0 0 20n 0 20.2n {vddl})
+rrst rst_src rst_n 50
+ven en_src 0 pwl(0 0 {t_en} 0 {t_en+0.2n} {vddl} {t_off} {vddl} {t_off+0.2n} 0)
+ren en_src en 50
+
+* Code 4 and 0.6 V tune
+vcode2 code2_src 0 {vddl}
+rcode2 code2_src code2 50
+vcode1 code1_src 0 0
+rcode1 code1_src code1 50
+vcode0 code0_src 0 0
+rcode0 code0_src code0 50
+vtune tune_src 0 0.6
+rtune tune_src vtune 1k
+
+* Load and pads
+rloadp outp vcore 50
+cpadp outp 0 150f
+rloadn outn vcore 50
+cpadn outn 0 150f
+
+xdut vin vddl 0 vcore iref clk rst_n en code2 code1 code0 vtune outp outn ready fault furlo
+
+* Start-up noise across the tank
+* The passive tank (tails off, .noise at 4.596 GHz) shows 5.8 pA/sqrt(Hz) of
+* differential noise current, the thermal noise of its 500 ohm parallel loss.
+* A Gaussian current held for 4 ps has a density of sigma*sqrt(2*4 ps), so
+* sigma = 2.0 uA. It starts just before bias_en, and its 4 ps steps also set
+* the time step while the core runs.
+inoise xdut.xrf.tp xdut.xrf.tn dc 0 trrandom(2 4p {t_noise} 2.0u 0)
+
+* Step pacer
+* ngspice has no time-dependent maximum step, and with the coarse steps of
+* the sleep and LDO states Gear integration damps the tank before the noise
+* can grow. This isolated 12 GHz sine holds the step near 4 ps from t_noise
+* on, and dies away with pace_decay (1/s) where a bench no longer needs it.
+vpace pace 0 sin(0 1 12g {t_noise} {pace_decay})
+rpace pace pace_rc 1k
+cpace pace_rc 0 10f
+

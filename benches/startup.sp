@@ -1,0 +1,69 @@
+Furlo core start-up from the bias enable edge
+.include ../spice/furlo.spice
+.param vdd=1.8 vddl=1.2 t_bias=5n
+.csparam vddl={vddl}
+
+* Supplies
+vvin vin_src 0 {vdd}
+rvin vin_src vin 0.2
+vvddl vddl_src 0 {vddl}
+rvddl vddl_src vddl 0.5
+
+* Reference current
+iiref 0 iref 20u
+riref iref 0 10meg
+
+* Reference and LDO up, bias enable rising at t_bias
+vrst rst_src 0 {vddl}
+rrst rst_src rst_n 50
+vref ref_src 0 {vddl}
+rref ref_src ref_en 50
+vldo ldo_src 0 {vddl}
+rldo ldo_src ldo_en 50
+vbias bias_src 0 pwl(0 0 {t_bias} 0 {t_bias+0.2n} {vddl})
+rbias bias_src bias_en 50
+vdetclk detclk_src 0 0
+rdetclk detclk_src det_clk 50
+
+* Code and tune
+vcode2 code2_src 0 0
+rcode2 code2_src code2 50
+vcode1 code1_src 0 0
+rcode1 code1_src code1 50
+vcode0 code0_src 0 0
+rcode0 code0_src code0 50
+vtune tune_src 0 0.2
+rtune tune_src vtune 1k
+
+* Load and pads
+rloadp outp vcore 50
+cpadp outp 0 150f
+rloadn outn vcore 50
+cpadn outn 0 150f
+
+xldo vin vddl 0 vcore vcore ldo_en rst_n ildo furlo_ldo
+xdut vcore vddl vin 0 iref ref_en bias_en det_clk code2 code1 code0 vtune outp outn det ildo furlo_rf
+xwildo ildo 0 cparasitic C=10f
+
+* Start-up noise across the tank
+* The passive tank (tails off, .noise at 4.596 GHz) shows 5.8 pA/sqrt(Hz) of
+* differential noise current, the thermal noise of its 500 ohm parallel loss.
+* A Gaussian current held for 4 ps has a density of sigma*sqrt(2*4 ps), so
+* sigma = 2.0 uA. The 4 ps time step keeps every sample.
+inoise xdut.tp xdut.tn dc 0 trrandom(2 4p {t_bias} 2.0u 0)
+
+.control
+save v(bias_en) v(xdut.tp) v(xdut.tn) v(vcore)
+foreach code 0 7
+  let level = floor($code / 4) * vddl
+  alter vcode0 dc = level
+  alter vcode1 dc = level
+  alter vcode2 dc = level
+  foreach tune 0.2 1.0
+    alter vtune dc = $tune
+    tran 4p 100n
+    wrdata startup_{$code}_{$tune}.dat v(bias_en) v(xdut.tp) v(xdut.tn) v(vcore)
+  end
+end
+.endc
+.end

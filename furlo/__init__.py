@@ -1,0 +1,1 @@
+"""Furlo measurement and model code."""

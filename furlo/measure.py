@@ -1,0 +1,145 @@
+"""Waveform measurements for the furlo benches."""
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasurementError(ValueError):
+    """A waveform that can't give the figure asked for."""
+
+
+def read_wrdata(path, names):
+    """Columns of an ngspice wrdata file as {name: array}, with the time axis as "time".
+
+    wrdata writes a time column before every vector, so a file of n vectors has
+    2n columns. Every row must be complete and every time column the same.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path} is missing")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        try:
+            values = [float(word) for word in line.split()]
+        except ValueError:
+            raise MeasurementError(f"{path}:{number}: not a row of numbers") from None
+        if len(values) != 2 * len(names):
+            raise MeasurementError(f"{path}:{number}: {len(values)} columns, expected {2 * len(names)}")
+        rows.append(values)
+    if len(rows) < 2:
+        raise MeasurementError(f"{path} holds fewer than two rows")
+    table = np.array(rows)
+    time = table[:, 0]
+    if np.any(np.abs(table[:, 0::2] - time[:, None]) > 1e-18 + 1e-9 * np.abs(time[:, None])):
+        raise MeasurementError(f"{path}: the vectors do not share one time axis")
+    if np.any(np.diff(time) < 0):
+        raise MeasurementError(f"{path}: time runs backwards")
+    found = {"time": time}
+    for index, name in enumerate(names):
+        found[name] = table[:, 2 * index + 1]
+    return found
+
+
+def _window(time, value, start, stop):
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    if time.shape != value.shape or time.ndim != 1:
+        raise MeasurementError("time and value must be vectors of one length")
+    if not np.all(np.isfinite(value)) or not np.all(np.isfinite(time)):
+        raise MeasurementError("the waveform holds a value that is not finite")
+    stop = time[-1] if stop is None else stop
+    keep = (time >= start) & (time <= stop)
+    if keep.sum() < 2:
+        raise MeasurementError(f"no samples between {start:g} s and {stop:g} s")
+    return time[keep], value[keep]
+
+
+def crossings(time, value, level=0.0, rising=True, start=0.0, stop=None):
+    """Times at which value crosses level in one direction, by linear interpolation."""
+    time, value = _window(time, value, start, stop)
+    shifted = value - level
+    if rising:
+        index = np.nonzero((shifted[:-1] < 0) & (shifted[1:] >= 0))[0]
+    else:
+        index = np.nonzero((shifted[:-1] > 0) & (shifted[1:] <= 0))[0]
+    fraction = -shifted[index] / (shifted[index + 1] - shifted[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def frequency(time, value, start=0.0, stop=None, least_cycles=10):
+    """Mean frequency from the rising zero crossings of a differential signal."""
+    edges = crossings(time, value, 0.0, True, start, stop)
+    if len(edges) < least_cycles + 1:
+        raise MeasurementError(f"{len(edges)} rising crossings, fewer than {least_cycles + 1}")
+    return (len(edges) - 1) / (edges[-1] - edges[0])
+
+
+def fundamental(time, value, freq, start=0.0, stop=None):
+    """Amplitude of the component at freq, over the whole periods in the window."""
+    time, value = _window(time, value, start, stop)
+    periods = math.floor((time[-1] - time[0]) * freq + 1e-6)
+    if periods < 1:
+        raise MeasurementError("the window holds less than one period")
+    end = time[0] + periods / freq
+    inside = time < end
+    grid = np.append(time[inside], end)
+    samples = np.append(value[inside], np.interp(end, time, value))
+    phase = 2 * np.pi * freq * grid
+    span = end - time[0]
+    cosine = 2 / span * np.trapezoid(samples * np.cos(phase), grid)
+    sine = 2 / span * np.trapezoid(samples * np.sin(phase), grid)
+    return math.hypot(cosine, sine)
+
+
+def power_dbm(amplitude, load_ohm):
+    """Power of a sine of peak amplitude into a resistive load, in dBm."""
+    if load_ohm <= 0:
+        raise MeasurementError("the load must be positive")
+    if amplitude <= 0:
+        raise MeasurementError("no signal at the fundamental")
+    return 10 * math.log10(amplitude ** 2 / (2 * load_ohm) / 1e-3)
+
+
+def peak_vce(pairs, start=0.0, stop=None, time=None):
+    """The largest collector-emitter voltage over every transistor, and its name.
+
+    pairs maps a transistor's name to (collector, emitter) waveforms.
+    """
+    if not pairs:
+        raise MeasurementError("no transistors given")
+    worst, name = -math.inf, ""
+    for label, (collector, emitter) in pairs.items():
+        collector, emitter = np.asarray(collector, float), np.asarray(emitter, float)
+        if collector.shape != emitter.shape:
+            raise MeasurementError(f"{label}: collector and emitter differ in length")
+        vce = collector - emitter
+        if time is not None:
+            _, vce = _window(time, vce, start, stop)
+        if not np.all(np.isfinite(vce)):
+            raise MeasurementError(f"{label}: a value is not finite")
+        if vce.max() > worst:
+            worst, name = float(vce.max()), label
+    return worst, name
+
+
+def edge_time(time, value, level, rising=True, start=0.0, stop=None):
+    """The first crossing of level in one direction after start."""
+    found = crossings(time, value, level, rising, start, stop)
+    if len(found) == 0:
+        raise MeasurementError(f"no {'rising' if rising else 'falling'} crossing of {level:g} after {start:g} s")
+    return float(found[0])
+
+
+def envelope_time(time, value, freq, fraction, final, start=0.0):
+    """The first time after start at which the cycle-by-cycle peak reaches fraction of final."""
+    time, value = _window(time, value, start, None)
+    period = 1 / freq
+    edges = np.arange(time[0], time[-1] - period, period)
+    for begin in edges:
+        cycle = value[(time >= begin) & (time < begin + period)]
+        if cycle.size and 0.5 * (cycle.max() - cycle.min()) >= fraction * final:
+            return float(begin + period)
+    raise MeasurementError(f"the amplitude never reached {fraction:g} of {final:g}")

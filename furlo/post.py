@@ -1,0 +1,169 @@
+"""Figures of the furlo benches from the waveforms their decks write."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from furlo import measure
+
+F0 = 4.596e9
+LOAD_OHM = 100.0
+
+HBT_PAIRS = {
+    "core_p": ("tp", "tail_p"),
+    "core_n": ("tn", "tail_n"),
+    "buffer_p": ("outn", "tail_buf"),
+    "buffer_n": ("outp", "tail_buf"),
+    "detector_rect": ("vcore", "rect"),
+    "detector_ref": ("vcore", "ref"),
+    "dummy_tail_p": ("vcore", "tail_p_dummy"),
+    "dummy_tail_n": ("vcore", "tail_n_dummy"),
+    "dummy_tail_buf": ("vcore", "tail_buf_dummy"),
+    "dummy_det": ("vcore", "ibias_det_dummy"),
+    "replica": ("helper", "replica"),
+}
+
+HBT_NODES = ["tp", "tn", "tail_p", "tail_n", "tail_buf", "rect", "ref",
+             "tail_p_dummy", "tail_n_dummy", "tail_buf_dummy", "ibias_det_dummy", "helper", "replica"]
+TOP_VECTORS = ["outp", "outn", "vcore", "vin", "vddl", "i_vin", "i_vddl", "bias_en", "ready", "ldo_en", "fault", *HBT_NODES]
+TUNING_VECTORS = ["outp", "outn", "vcore", *HBT_NODES]
+CODES = range(8)
+TUNE_ENDS = ("0.2", "1.0")
+SETTLED = (15e-9, 30e-9)
+
+
+def vce_pairs(data):
+    return {name: (data[collector], data[emitter]) for name, (collector, emitter) in HBT_PAIRS.items()}
+
+
+def mean_over(time, value, start, stop):
+    keep = (time >= start) & (time <= stop)
+    if keep.sum() < 2:
+        raise measure.MeasurementError(f"no samples between {start:g} s and {stop:g} s")
+    return float(np.trapezoid(value[keep], time[keep]) / (time[keep][-1] - time[keep][0]))
+
+
+def top(folder):
+    data = measure.read_wrdata(folder / "top.dat", TOP_VECTORS)
+    time = data["time"]
+    half = 0.5 * float(np.median(data["vddl"]))
+    t_bias = measure.edge_time(time, data["bias_en"], half, rising=True)
+    t_ready = measure.edge_time(time, data["ready"], half, rising=True, start=t_bias)
+    t_ldo_off = measure.edge_time(time, data["ldo_en"], half, rising=False, start=t_ready)
+    t_bias_off = measure.edge_time(time, data["bias_en"], half, rising=False, start=t_ready)
+    window = (t_ready + 10e-9, t_bias_off - 1e-9)
+    differential = data["outp"] - data["outn"]
+    freq = measure.frequency(time, differential, *window)
+    power = data["vin"] * -data["i_vin"] + data["vddl"] * -data["i_vddl"]
+    vce, worst = measure.peak_vce(vce_pairs(data))
+    up = (time >= t_bias - 5e-9) & (time <= t_ldo_off)
+    print(f"bias_en at {t_bias * 1e9:.2f} ns, ready at {t_ready * 1e9:.2f} ns, worst Vce in {worst}")
+    print(f"f_out_ghz = {freq / 1e9:.6f}")
+    print(f"t_ready_ns = {(t_ready - t_bias) * 1e9:.3f}")
+    print(f"vce_peak_v = {vce:.4f}")
+    print(f"p_total_mw = {mean_over(time, power, *window) * 1e3:.4f}")
+    print(f"vcore_min_v = {float(data['vcore'][up].min()):.4f}")
+    print(f"vcore_max_v = {float(data['vcore'].max()):.4f}")
+
+
+def spare(low, high, target=F0):
+    """Share of the fine range left on the nearer side of the target, in percent."""
+    low, high = min(low, high), max(low, high)
+    return min(target - low, high - target) / (high - low) * 100
+
+
+def steady(folder, name):
+    """Frequency, output power and peak Vce of one steady-state run."""
+    data = measure.read_wrdata(folder / name, TUNING_VECTORS)
+    time = data["time"]
+    differential = data["outp"] - data["outn"]
+    freq = measure.frequency(time, differential, *SETTLED)
+    power = measure.power_dbm(measure.fundamental(time, differential, freq, *SETTLED), LOAD_OHM)
+    vce, worst = measure.peak_vce(vce_pairs(data))
+    return freq, power, vce, worst
+
+
+def tuning(folder):
+    best, powers, peaks = -np.inf, [], []
+    for code in CODES:
+        ends = []
+        for tune in TUNE_ENDS:
+            freq, power, vce, worst = steady(folder, f"tuning_{code}_{tune}.dat")
+            print(f"code {code} tune {tune} V: {freq / 1e9:.4f} GHz, {power:.2f} dBm, peak Vce {vce:.3f} V in {worst}")
+            ends.append(freq)
+            powers.append(power)
+            peaks.append(vce)
+        share = spare(*ends)
+        print(f"code {code}: fine range {min(ends) / 1e9:.4f} to {max(ends) / 1e9:.4f} GHz, spare {share:.1f} %")
+        best = max(best, share)
+    for code in (0, 7):
+        _, _, vce, worst = steady(folder, f"tuning_cold_{code}.dat")
+        print(f"code {code} at -10 C with the rail at 1.26 V: peak Vce {vce:.3f} V in {worst}")
+        peaks.append(vce)
+    print(f"spare_pct = {best:.2f}")
+    print(f"pout_min_dbm = {min(powers):.3f}")
+    print(f"vce_peak_v = {max(peaks):.4f}")
+
+
+def startup(folder):
+    slowest = -np.inf
+    for code in (0, 7):
+        for tune in TUNE_ENDS:
+            data = measure.read_wrdata(folder / f"startup_{code}_{tune}.dat", ["bias_en", "tp", "tn", "vcore"])
+            time, differential = data["time"], data["tp"] - data["tn"]
+            half = 0.5 * float(np.median(data["vcore"]))
+            t_bias = measure.edge_time(time, data["bias_en"], half, rising=True)
+            final = 0.5 * (differential[time > time[-1] - 10e-9].max() - differential[time > time[-1] - 10e-9].min())
+            t_start = measure.envelope_time(time, differential, F0, 0.9, final, start=t_bias) - t_bias
+            print(f"code {code} tune {tune} V: {final * 1e3:.0f} mV differential peak, 90 % at {t_start * 1e9:.2f} ns")
+            slowest = max(slowest, t_start)
+    print(f"t_start_ns = {slowest * 1e9:.3f}")
+
+
+def sleep(folder):
+    data = measure.read_wrdata(folder / "sleep.dat", ["vin", "vddl", "i_vin", "i_vddl", "ready", "ref_en", "en"])
+    time = data["time"]
+    half = 0.5 * float(np.median(data["vddl"]))
+    t_ready = measure.edge_time(time, data["ready"], half, rising=True)
+    t_off = measure.edge_time(time, data["en"], half, rising=False)
+    t_asleep = measure.edge_time(time, data["ref_en"], half, rising=False, start=t_off)
+    window = (time[-1] - 1e-6, time[-1])
+    if t_ready > t_off or window[0] < t_asleep:
+        raise measure.MeasurementError("the run did not reach ready before sleeping, or slept for less than 1 us")
+    current = -(data["i_vin"] + data["i_vddl"])
+    print(f"ready at {t_ready * 1e9:.1f} ns, asleep at {t_asleep * 1e9:.1f} ns")
+    print(f"i_pd_ua = {mean_over(time, current, *window) * 1e6:.4f}")
+
+
+def pushing(folder):
+    def tone(name, vectors):
+        data = measure.read_wrdata(folder / name, vectors)
+        return measure.frequency(data["time"], data[vectors[0]] - data[vectors[1]], *SETTLED)
+
+    by_input = [tone(f"pushing_vin_{supply}.dat", ["outp", "outn", "vcore"]) for supply in ("1.62", "1.8", "1.98")]
+    by_rail = [tone(f"pushing_vcore_{rail}.dat", ["outp", "outn", "vcore"]) for rail in ("1.15", "1.25")]
+    for supply, freq in zip(("1.62", "1.8", "1.98"), by_input):
+        print(f"vin {supply} V: {freq / 1e9:.6f} GHz")
+    for rail, freq in zip(("1.15", "1.25"), by_rail):
+        print(f"vcore {rail} V: {freq / 1e9:.6f} GHz")
+    print(f"push_mhz = {(max(by_input) - min(by_input)) / 1e6:.4f}")
+    print(f"kpush_mhz_per_v = {abs(by_rail[1] - by_rail[0]) / 0.1 / 1e6:.3f}")
+
+
+BENCHES = {"top": top, "tuning": tuning, "startup": startup, "sleep": sleep, "pushing": pushing}
+
+
+def main():
+    if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:
+        sys.exit(f"usage: python3 -m furlo.post {{{','.join(BENCHES)}}}")
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        BENCHES[sys.argv[1]](folder)
+    except measure.MeasurementError as error:
+        sys.exit(f"error: {error}")
+
+
+if __name__ == "__main__":
+    main()

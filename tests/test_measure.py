@@ -1,0 +1,132 @@
+"""Tests of the waveform measurements on signals with known answers."""
+
+import math
+
+import numpy as np
+import pytest
+
+from furlo import measure
+
+F0 = 4.596e9
+
+
+def sine(amplitude=0.5, freq=F0, phase=0.3, periods=40, points=50, offset=0.0):
+    time = np.linspace(0, periods / freq, periods * points + 1)
+    return time, offset + amplitude * np.sin(2 * np.pi * freq * time + phase)
+
+
+def test_frequency_of_known_sine():
+    print("frequency of a 4.596 GHz sine")
+    time, value = sine()
+    assert measure.frequency(time, value) == pytest.approx(F0, rel=1e-4)
+
+
+def test_frequency_tells_half_from_whole():
+    time, value = sine(freq=F0 / 2, periods=40)
+    assert measure.frequency(time, value) == pytest.approx(F0 / 2, rel=1e-4)
+
+
+def test_frequency_ignores_window_before_start():
+    time, value = sine(periods=60)
+    slow = np.where(time < 20 / F0, np.sin(2 * np.pi * F0 / 3 * time), value)
+    assert measure.frequency(time, slow, start=21 / F0) == pytest.approx(F0, rel=1e-4)
+
+
+def test_frequency_needs_cycles():
+    time, value = sine(periods=3)
+    with pytest.raises(measure.MeasurementError):
+        measure.frequency(time, value)
+
+
+def test_fundamental_amplitude_and_power():
+    print("fundamental and power into 100 ohm")
+    time, value = sine(amplitude=0.4, offset=1.1)
+    amplitude = measure.fundamental(time, value, F0)
+    assert amplitude == pytest.approx(0.4, rel=1e-3)
+    assert measure.power_dbm(amplitude, 100) == pytest.approx(10 * math.log10(0.4 ** 2 / 200 / 1e-3), abs=0.01)
+
+
+def test_fundamental_of_square_wave():
+    time = np.linspace(0, 40 / F0, 40 * 400 + 1)
+    square = np.where(np.sin(2 * np.pi * F0 * time) >= 0, 1.0, -1.0)
+    assert measure.fundamental(time, square, F0) == pytest.approx(4 / math.pi, rel=5e-3)
+
+
+def test_fundamental_rejects_harmonic():
+    time, value = sine(amplitude=0.3, freq=2 * F0)
+    assert measure.fundamental(time, value, F0) < 1e-3
+
+
+def test_power_of_nothing_fails():
+    with pytest.raises(measure.MeasurementError):
+        measure.power_dbm(0.0, 100)
+    with pytest.raises(measure.MeasurementError):
+        measure.power_dbm(0.3, 0)
+
+
+def test_peak_vce_picks_worst_in_both_orders():
+    print("peak Vce over unequal transistors, both orders")
+    time = np.linspace(0, 1e-9, 101)
+    low = (1.2 + 0.1 * np.sin(2 * np.pi * 5e9 * time), np.full_like(time, 0.2))
+    high = (1.2 + 0.3 * np.sin(2 * np.pi * 5e9 * time), np.full_like(time, 0.2))
+    for pairs in ({"a": low, "b": high}, {"b": high, "a": low}):
+        value, name = measure.peak_vce(pairs)
+        assert name == "b"
+        assert value == pytest.approx(1.3, abs=1e-3)
+
+
+def test_peak_vce_sign():
+    time = np.linspace(0, 1e-9, 11)
+    value, _ = measure.peak_vce({"q": (np.full_like(time, 0.3), np.full_like(time, 1.0))})
+    assert value == pytest.approx(-0.7)
+
+
+def test_peak_vce_needs_transistors():
+    with pytest.raises(measure.MeasurementError):
+        measure.peak_vce({})
+
+
+def test_edge_direction():
+    print("rising and falling edges")
+    time = np.linspace(0, 10e-9, 1001)
+    pulse = np.where((time > 2e-9) & (time < 6e-9), 1.2, 0.0)
+    pulse = np.convolve(pulse, np.ones(5) / 5, mode="same")
+    assert measure.edge_time(time, pulse, 0.6, rising=True) == pytest.approx(2e-9, abs=0.05e-9)
+    assert measure.edge_time(time, pulse, 0.6, rising=False) == pytest.approx(6e-9, abs=0.05e-9)
+
+
+def test_edge_missing_fails():
+    time = np.linspace(0, 10e-9, 101)
+    with pytest.raises(measure.MeasurementError):
+        measure.edge_time(time, np.zeros_like(time), 0.6)
+
+
+def test_envelope_time_of_growing_sine():
+    time = np.linspace(0, 100e-9, 100001)
+    grow = (1 - np.exp(-time / 10e-9)) * 0.35 * np.sin(2 * np.pi * F0 * time)
+    expected = -10e-9 * math.log(1 - 0.9)
+    assert measure.envelope_time(time, grow, F0, 0.9, 0.35) == pytest.approx(expected, abs=0.5e-9)
+
+
+def test_read_wrdata(tmp_path):
+    print("wrdata files, good and garbled")
+    path = tmp_path / "run.dat"
+    path.write_text(" 0 1.0 0 2.0\n 1e-9 1.5 1e-9 2.5\n")
+    data = measure.read_wrdata(path, ["a", "b"])
+    assert list(data["b"]) == [2.0, 2.5]
+    assert list(data["time"]) == [0, 1e-9]
+
+
+def test_read_wrdata_missing(tmp_path):
+    with pytest.raises(measure.MeasurementError):
+        measure.read_wrdata(tmp_path / "absent.dat", ["a"])
+
+
+def test_read_wrdata_garbled(tmp_path):
+    path = tmp_path / "run.dat"
+    path.write_text(" 0 1.0 0 2.0\n 1e-9 nonsense 1e-9 2.5\n")
+    with pytest.raises(measure.MeasurementError):
+        measure.read_wrdata(path, ["a", "b"])
+    path.write_text(" 0 1.0 0 2.0\n 1e-9 1.5\n")
+    with pytest.raises(measure.MeasurementError):
+        measure.read_wrdata(path, ["a", "b"])
