@@ -1,31 +1,37 @@
-LDO loop gain, broken at the error amplifier sense input
+LDO loop gain, broken at the amplifier's sense input
 .param vdd=1.8 vddl=1.2 iload=0
 
-* supplies and controls
-Vin vin 0 {vdd}
-Vddl vddl 0 {vddl}
-Ven ldo_en 0 {vddl}
-Vrst rst_n 0 {vddl}
+* Supplies and controls
+vvin vin 0 {vdd}
+vvddl vddl 0 {vddl}
+ven ldo_en 0 {vddl}
+vrst rst_n 0 {vddl}
 
-* furlo_bias stand-in, ildo leg 40 uA at tt
-* Replace this group with xbias once furlo_bias exists. The leg spreads
-* from 33 uA (ss) to 48 uA (ff), so the stand-in reads the corner from vin.
-.param itail={vdd < 1.7 ? 33u : (vdd > 1.9 ? 48u : 40u)}
-Iref vddl tail_gate {itail}
-Xtail_diode tail_gate tail_gate 0 0 sg13_lv_nmos w=20u l=4u ng=1 m=1
-Xtail_leg ibias tail_gate 0 0 sg13_lv_nmos w=20u l=4u ng=1 m=1
+* Bias block for the amplifier tail
+* Its legs run into their dummies on a rail of their own, so the LDO carries
+* only the load under test.
+iiref 0 iref 20u
+riref iref 0 10meg
+vlegs legs 0 {vddl}
+vrefen ref_en 0 {vddl}
+vbiasen bias_en 0 0
+xbias iref legs vddl vin 0 ref_en bias_en tail_p tail_n tail_buf ibias_det ibias furlo_bias
+rtailp tail_p 0 1meg
+rtailn tail_n 0 1meg
+rtailb tail_buf 0 1meg
+rdet ibias_det 0 1meg
 
-* regulator under test
-Xldo vin vddl 0 vcore sense ldo_en rst_n ibias furlo_ldo
+* Regulator under test
+xldo vin vddl 0 vcore sense ldo_en rst_n ibias furlo_ldo
 
-* load sink
-Iload vcore 0 {iload}
-Rload vcore 0 1meg
+* Load
+iload vcore 0 {iload}
+rload vcore 0 1meg
 
-* break the loop at sense
-Lbreak vcore sense 1e6
-Cbreak sense inject 1
-Vinject inject 0 dc 0 ac 1
+* Break the loop at sense
+lbreak vcore sense 1e6
+cbreak sense inject 1
+vinject inject 0 dc 0 ac 1
 
 .control
 ac dec 40 10 1g

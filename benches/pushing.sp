@@ -25,7 +25,7 @@ cpadna outn_a 0 150f
 xldoa vin vddl 0 vcore_a vcore_a con_a con_a ildo_a furlo_ldo
 xa vcore_a vddl vin 0 irefa con_a bias_a zero_a con_a zero_a zero_a vtune_a outp_a outn_a det_a ildo_a furlo_rf
 xwildoa ildo_a 0 cparasitic C=10f
-ikicka xa.tp xa.tn pulse(0 2m 0.1n 20p 20p 100p 1)
+ikicka xa.tp xa.tn pulse(0 1m 0.1n 50p 50p 100p 1)
 
 * Copy b: core rail from a source, stepped with the tune held
 vvcoreb vcore_b_src 0 {vddl}
@@ -47,23 +47,24 @@ cpadpb outp_b 0 150f
 rloadnb outn_b vcore_b 50
 cpadnb outn_b 0 150f
 xb vcore_b vddl vin 0 irefb con_b bias_b zero_b con_b zero_b zero_b vtune_b outp_b outn_b det_b ildo_b furlo_rf
-ikickb xb.tp xb.tn pulse(0 2m 0.1n 20p 20p 100p 1)
+ikickb xb.tp xb.tn pulse(0 1m 0.1n 50p 50p 100p 1)
 
 .control
 save v(outp_a) v(outn_a) v(vcore_a) v(outp_b) v(outn_b) v(vcore_b)
 
 * Sweep the input rail, copy b idle
 foreach supply 1.62 1.8 1.98
+  reset
   alter vvin dc = $supply
   tran 3p 30n
   wrdata pushing_vin_{$supply}.dat v(outp_a) v(outn_a) v(vcore_a)
 end
 
 * Step the core rail, copy a idle
-alter vvin dc = 1.8
-alter vbiasa dc = 0
-alter vbiasb dc = vddl
 foreach rail 1.15 1.25
+  reset
+  alter vbiasa dc = 0
+  alter vbiasb dc = vddl
   alter vvcoreb dc = $rail
   tran 3p 30n
   wrdata pushing_vcore_{$rail}.dat v(outp_b) v(outn_b) v(vcore_b)

@@ -1,10 +1,10 @@
 Furlo power-down current after a full wake
 .include ../spice/furlo.spice
 .param vdd=1.8 vddl=1.2
-.param t_en=50n t_off=1000n t_noise=860n pace_decay=1e7
+.param t_en=50n t_off=990n t_noise=860n pace_decay=1e7
 .include macro.inc
 
-.tran 1n 3050n
+.tran 1n 3030n
 .control
 run
 wrdata sleep.dat v(vin) v(vddl) i(vvin) i(vvddl) v(ready) v(xdut.ref_en) v(en)

@@ -55,11 +55,12 @@ inoise xdut.tp xdut.tn dc 0 trrandom(2 4p {t_bias} 2.0u 0)
 .control
 save v(bias_en) v(xdut.tp) v(xdut.tn) v(vcore)
 foreach code 0 7
-  let level = floor($code / 4) * vddl
-  alter vcode0 dc = level
-  alter vcode1 dc = level
-  alter vcode2 dc = level
   foreach tune 0.2 1.0
+    reset
+    let level = floor($code / 4) * vddl
+    alter vcode0 dc = level
+    alter vcode1 dc = level
+    alter vcode2 dc = level
     alter vtune dc = $tune
     tran 4p 100n
     wrdata startup_{$code}_{$tune}.dat v(bias_en) v(xdut.tp) v(xdut.tn) v(vcore)

@@ -1,12 +1,12 @@
 Furlo whole macro from sleep through ready and back to sleep
 .include ../spice/furlo.spice
 .param vdd=1.8 vddl=1.2
-.param t_en=50n t_off=1000n t_noise=860n pace_decay=0
+.param t_en=50n t_off=990n t_noise=860n pace_decay=0
 .include macro.inc
 
-.tran 1n 1050n
+.tran 1n 1030n
 .control
 run
-wrdata top.dat v(outp) v(outn) v(vcore) v(vin) v(vddl) i(vvin) i(vvddl) v(xdut.bias_en) v(ready) v(xdut.ldo_en) v(fault) v(xdut.xrf.tp) v(xdut.xrf.tn) v(xdut.xrf.tail_p) v(xdut.xrf.tail_n) v(xdut.xrf.tail_buf) v(xdut.xrf.xcore.rect) v(xdut.xrf.xcore.ref) v(xdut.xrf.xbias.tail_p_dummy) v(xdut.xrf.xbias.tail_n_dummy) v(xdut.xrf.xbias.tail_buf_dummy) v(xdut.xrf.xbias.ibias_det_dummy) v(xdut.xrf.xbias.helper) v(xdut.xrf.xbias.replica)
+wrdata top.dat v(outp) v(outn) v(vcore) v(vin) v(vddl) i(vvin) i(vvddl) v(xdut.bias_en) v(ready) v(xdut.ldo_en) v(fault) v(xdut.xrf.tp) v(xdut.xrf.tn) v(xdut.xrf.tail_p) v(xdut.xrf.tail_n) v(xdut.xrf.tail_buf) v(xdut.xrf.xcore.rect) v(xdut.xrf.xcore.ref) v(xdut.xrf.xbias.tail_p_dummy) v(xdut.xrf.xbias.tail_n_dummy) v(xdut.xrf.xbias.tail_buf_dummy) v(xdut.xrf.xbias.ibias_det_dummy)
 .endc
 .end

@@ -44,39 +44,38 @@ cpadn outn 0 150f
 xdut vcore vddl vin 0 iref ref_en bias_en det_clk code2 code1 code0 vtune outp outn det ildo furlo_rf
 
 * Start from a short differential kick, since only the steady state is measured
-ikick xdut.tp xdut.tn pulse(0 2m 0.1n 20p 20p 100p 1)
+ikick xdut.tp xdut.tn pulse(0 1m 0.1n 50p 50p 100p 1)
 
 .control
-save v(outp) v(outn) v(vcore) v(xdut.tp) v(xdut.tn) v(xdut.tail_p) v(xdut.tail_n) v(xdut.tail_buf) v(xdut.xcore.rect) v(xdut.xcore.ref) v(xdut.xbias.tail_p_dummy) v(xdut.xbias.tail_n_dummy) v(xdut.xbias.tail_buf_dummy) v(xdut.xbias.ibias_det_dummy) v(xdut.xbias.helper) v(xdut.xbias.replica)
+save v(outp) v(outn) v(vcore) v(xdut.tp) v(xdut.tn) v(xdut.tail_p) v(xdut.tail_n) v(xdut.tail_buf) v(xdut.xcore.rect) v(xdut.xcore.ref) v(xdut.xbias.tail_p_dummy) v(xdut.xbias.tail_n_dummy) v(xdut.xbias.tail_buf_dummy) v(xdut.xbias.ibias_det_dummy)
 foreach code 0 1 2 3 4 5 6 7
-  let bit0 = $code % 2
-  let bit1 = floor($code / 2) % 2
-  let bit2 = floor($code / 4)
-  let level0 = bit0 * vddl
-  let level1 = bit1 * vddl
-  let level2 = bit2 * vddl
-  alter vcode0 dc = level0
-  alter vcode1 dc = level1
-  alter vcode2 dc = level2
   foreach tune 0.2 1.0
+    reset
+    let level0 = ($code % 2) * vddl
+    let level1 = (floor($code / 2) % 2) * vddl
+    let level2 = floor($code / 4) * vddl
+    alter vcode0 dc = level0
+    alter vcode1 dc = level1
+    alter vcode2 dc = level2
     alter vtune dc = $tune
     tran 3p 30n
-    wrdata tuning_{$code}_{$tune}.dat v(outp) v(outn) v(vcore) v(xdut.tp) v(xdut.tn) v(xdut.tail_p) v(xdut.tail_n) v(xdut.tail_buf) v(xdut.xcore.rect) v(xdut.xcore.ref) v(xdut.xbias.tail_p_dummy) v(xdut.xbias.tail_n_dummy) v(xdut.xbias.tail_buf_dummy) v(xdut.xbias.ibias_det_dummy) v(xdut.xbias.helper) v(xdut.xbias.replica)
+    wrdata tuning_{$code}_{$tune}.dat v(outp) v(outn) v(vcore) v(xdut.tp) v(xdut.tn) v(xdut.tail_p) v(xdut.tail_n) v(xdut.tail_buf) v(xdut.xcore.rect) v(xdut.xcore.ref) v(xdut.xbias.tail_p_dummy) v(xdut.xbias.tail_n_dummy) v(xdut.xbias.tail_buf_dummy) v(xdut.xbias.ibias_det_dummy)
   end
 end
 
-* Peak Vce again cold with the rail high, where Vbe is largest
-alter vvcore dc = 1.26
-alter vvddl dc = 1.26
-alter vtune dc = 1.0
-option temp=-10
+* Peak Vce again cold with the rails high, where Vbe is largest
 foreach code 0 7
+  reset
   let level = floor($code / 4) * 1.26
   alter vcode0 dc = level
   alter vcode1 dc = level
   alter vcode2 dc = level
+  alter vvcore dc = 1.26
+  alter vvddl dc = 1.26
+  alter vtune dc = 1.0
+  option temp=-10
   tran 3p 30n
-  wrdata tuning_cold_{$code}.dat v(outp) v(outn) v(vcore) v(xdut.tp) v(xdut.tn) v(xdut.tail_p) v(xdut.tail_n) v(xdut.tail_buf) v(xdut.xcore.rect) v(xdut.xcore.ref) v(xdut.xbias.tail_p_dummy) v(xdut.xbias.tail_n_dummy) v(xdut.xbias.tail_buf_dummy) v(xdut.xbias.ibias_det_dummy) v(xdut.xbias.helper) v(xdut.xbias.replica)
+  wrdata tuning_cold_{$code}.dat v(outp) v(outn) v(vcore) v(xdut.tp) v(xdut.tn) v(xdut.tail_p) v(xdut.tail_n) v(xdut.tail_buf) v(xdut.xcore.rect) v(xdut.xcore.ref) v(xdut.xbias.tail_p_dummy) v(xdut.xbias.tail_n_dummy) v(xdut.xbias.tail_buf_dummy) v(xdut.xbias.ibias_det_dummy)
 end
 .endc
 .end

@@ -22,11 +22,10 @@ HBT_PAIRS = {
     "dummy_tail_n": ("vcore", "tail_n_dummy"),
     "dummy_tail_buf": ("vcore", "tail_buf_dummy"),
     "dummy_det": ("vcore", "ibias_det_dummy"),
-    "replica": ("helper", "replica"),
 }
 
 HBT_NODES = ["tp", "tn", "tail_p", "tail_n", "tail_buf", "rect", "ref",
-             "tail_p_dummy", "tail_n_dummy", "tail_buf_dummy", "ibias_det_dummy", "helper", "replica"]
+             "tail_p_dummy", "tail_n_dummy", "tail_buf_dummy", "ibias_det_dummy"]
 TOP_VECTORS = ["outp", "outn", "vcore", "vin", "vddl", "i_vin", "i_vddl", "bias_en", "ready", "ldo_en", "fault", *HBT_NODES]
 TUNING_VECTORS = ["outp", "outn", "vcore", *HBT_NODES]
 CODES = range(8)
@@ -74,14 +73,22 @@ def spare(low, high, target=F0):
     return min(target - low, high - target) / (high - low) * 100
 
 
-def steady(folder, name):
-    """Frequency, output power and peak Vce of one steady-state run."""
+def steady(folder, name, least_amplitude=0.02):
+    """Frequency, output power and peak Vce of one steady-state run.
+
+    A tank whose differential amplitude stays under least_amplitude is not
+    oscillating, so it has no frequency; its output power is still measured
+    at the frequency the crossings of the dying ring give.
+    """
     data = measure.read_wrdata(folder / name, TUNING_VECTORS)
     time = data["time"]
     differential = data["outp"] - data["outn"]
-    freq = measure.frequency(time, differential, *SETTLED)
-    power = measure.power_dbm(measure.fundamental(time, differential, freq, *SETTLED), LOAD_OHM)
-    vce, worst = measure.peak_vce(vce_pairs(data))
+    tank = data["tp"] - data["tn"]
+    ring = measure.frequency(time, tank, *SETTLED)
+    alive = measure.fundamental(time, tank, ring, *SETTLED) >= least_amplitude
+    freq = measure.frequency(time, differential, *SETTLED) if alive else None
+    power = measure.power_dbm(measure.fundamental(time, differential, freq or ring, *SETTLED), LOAD_OHM)
+    vce, worst = measure.peak_vce(vce_pairs(data), *SETTLED, time=time)
     return freq, power, vce, worst
 
 
@@ -91,10 +98,14 @@ def tuning(folder):
         ends = []
         for tune in TUNE_ENDS:
             freq, power, vce, worst = steady(folder, f"tuning_{code}_{tune}.dat")
-            print(f"code {code} tune {tune} V: {freq / 1e9:.4f} GHz, {power:.2f} dBm, peak Vce {vce:.3f} V in {worst}")
+            state = f"{freq / 1e9:.4f} GHz" if freq else "no oscillation"
+            print(f"code {code} tune {tune} V: {state}, {power:.2f} dBm, peak Vce {vce:.3f} V in {worst}")
             ends.append(freq)
             powers.append(power)
             peaks.append(vce)
+        if None in ends:
+            print(f"code {code}: does not oscillate over its whole fine range")
+            continue
         share = spare(*ends)
         print(f"code {code}: fine range {min(ends) / 1e9:.4f} to {max(ends) / 1e9:.4f} GHz, spare {share:.1f} %")
         best = max(best, share)
@@ -102,6 +113,8 @@ def tuning(folder):
         _, _, vce, worst = steady(folder, f"tuning_cold_{code}.dat")
         print(f"code {code} at -10 C with the rail at 1.26 V: peak Vce {vce:.3f} V in {worst}")
         peaks.append(vce)
+    if best == -np.inf:
+        raise measure.MeasurementError("no code oscillates over its whole fine range")
     print(f"spare_pct = {best:.2f}")
     print(f"pout_min_dbm = {min(powers):.3f}")
     print(f"vce_peak_v = {max(peaks):.4f}")

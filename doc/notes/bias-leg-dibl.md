@@ -7,3 +7,6 @@ In weak inversion the kit's lv NMOS gains about 30% of current from 0.3 to 0.45 
 The fix is a replica leg (M7) whose drain is held by an HBT (Q5) at an emitter voltage made the same way as the real ones, from a divider on vddl.
 A helper node drives the line through a level shift, so the line sets M7 to the mirror current at the right Vds.
 The 6 mA leg then spans 5.2 to 7.2 mA over the corners and emitter voltages that were run (0.15 to 0.48 V).
+
+The replica loop was later removed because its operating point failed to converge in the startup testbench (see the replica convergence note).
+The plain diode mirror, with the iref chain at L = 2 um and the legs loaded by real emitters, gives 4.92 to 7.09 mA on the 6 mA leg over the corners.

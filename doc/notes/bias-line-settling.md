@@ -6,3 +6,6 @@ At ss_cold the line needed 230 ns to come within 0.5 mV, well past the 150 ns th
 A source follower (M41, 2 um by 0.25 um) now charges the line from the helper node, which sits near vddl during the wake.
 The line comes within 0.5 mV in 62 ns at typical, 47 ns at ff_hot and 158 ns at ss_cold (within 1 mV in 140 ns).
 A wider, shorter follower charged faster but conducted in steady state and moved the final current.
+
+The follower and R5 went with the replica loop.
+The plain diode now drives the line directly through the wake bypass (M9, 20 um), and the line comes within 0.8 mV about 60 ns after ref_en at ss_cold (/tmp/bias2/bench/tr_v3_ss_-10.sp).

@@ -1,0 +1,68 @@
+# Furlo
+
+Furlo is a 4.596 GHz local-oscillator hard macro on IHP SG13G2 for the RF chain of a cesium CPT chip-scale atomic clock. A differential Colpitts core on npn13G2 HBTs sets the close-in phase noise. An LDO on sg13_hv devices makes the 1.2 V core rail from a 1.62 to 1.98 V input, a switchable mirror biases the core, the buffer and the detector from a bench reference current, an open-collector HBT pair drives the 100 ohm load, and a rectifier detector with a latch comparator raises ready once the oscillation is good. A SystemVerilog sequencer, synthesised onto the kit's standard cells, wakes the macro from sleep in a fixed order.
+
+```
+ vin ──► furlo_ldo ──► vcore ───────────────┬──────────────┬──────────► vcore pin (load return)
+ vddl ─► (reference)     ▲ ldo_en           │              │
+                         │           furlo_ind (tank L)    │
+ iref ─► furlo_bias ── legs ─► furlo_core ──┴── tank ─► furlo_buf ──► outp, outn
+            ▲ ref_en, bias_en    (HBT pair, bank, varactors, detector)
+            │                      ▲ code[2:0], vtune       │ det
+ clk, rst_n, en ─► furlo_seq ──────┴── det_clk ◄────────────┘ ──► ready, fault
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Ports
+
+| Port | Direction | Level | Description |
+|---|---|---|---|
+| vin | supply | 1.62 to 1.98 V | LDO input |
+| vddl | supply | 1.14 to 1.26 V | Always-on logic rail and the LDO reference |
+| vss | ground | 0 V | |
+| vcore | supply output | follows vddl | Core rail, the return of the output load |
+| iref | input | 20 uA into the pin | Reference current, shunted to vss in sleep |
+| clk | input | vddl | 100 MHz clock, running in sleep too |
+| rst_n | input | vddl | Asynchronous reset, active low |
+| en | input | vddl | Wake request, asynchronous |
+| code2, code1, code0 | input | vddl | Coarse code, code 0 is the highest frequency |
+| vtune | input | 0.2 to 1.0 V | Fine tune, from a 1 kohm source |
+| outp, outn | output | open collector | Drive 2 x 50 ohm to vcore, with 150 fF of pad each |
+| ready | output | vddl | High while the detector sees oscillation |
+| fault | output | vddl | High when the detector timed out, until en falls |
+
+## Wake-up
+
+After en rises, the sequencer raises ref_en for 16 cycles, so the bias line and the leg gates settle, then ldo_en for 64 cycles while vcore ramps into the constant dummy load of the legs. bias_en then steers the leg currents into the core, the buffer and the detector. The detector's first two decisions are blanked, and ready rises after two decisions in a row see oscillation. If none do within 32 cycles, fault rises instead. When en falls, bias_en, ldo_en and ref_en fall in that order, one cycle apart, and the clock gate closes.
+
+## Using it
+
+You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, xschem, Yosys (with read_slang built in), Icarus Verilog, Python 3 with numpy, scipy and pytest, and `signoff`, the project's sign-off command. Every figure is judged only by `signoff`. Its last line reads SIGNOFF PASS, OPEN, PARTIAL or FAIL, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending` with its reason.
+
+Run the whole macro at typical, from sleep through ready and back:
+
+    make sim-top
+
+Run the tests of the measurement code:
+
+    make test
+
+`make` alone netlists the xschem leaf cells into `build/netlist/` and synthesises the sequencer into `build/seq/furlo_seq.spice`. `make signoff` runs `signoff run signoff/furlo.toml`, which takes several CPU-hours spread over the machine's cores. `sim/ngsim` runs a deck by hand with the kit's OSDI models.
+
+Every package named here was served.
+
+## Layout of the tree
+
+| Folder | Contents |
+|---|---|
+| xschem | Leaf cells as xschem schematics |
+| spice | The tank inductor model and the top cell `furlo` |
+| rtl | The sequencer and its synthesis script |
+| benches | ngspice decks of the sign-off benches |
+| furlo | Measurement code the benches use |
+| signoff | Sign-off configuration, the locked limits and the open items |
+| doc | Design review and notes on design failures |
+| tests | Tests of the measurement code |
