@@ -46,9 +46,10 @@ inoise xdut.xrf.tp xdut.xrf.tn dc 0 trrandom(2 4p {t_noise} 2.0u 0)
 * Step pacer
 * ngspice has no time-dependent maximum step, and with the coarse steps of
 * the sleep and LDO states Gear integration damps the tank before the noise
-* can grow. This isolated 12 GHz sine holds the step near 4 ps from t_noise
-* on, and dies away with pace_decay (1/s) where a bench no longer needs it.
-vpace pace 0 sin(0 1 12g {t_noise} {pace_decay})
+* can grow. This isolated sine holds the step to a fraction of its period
+* from t_noise on (near 4 ps at 12 GHz), and dies away at pace_decay (1/s)
+* where a bench no longer needs it.
+vpace pace 0 sin(0 1 {pace_freq} {t_noise} {pace_decay})
 rpace pace pace_rc 1k
 cpace pace_rc 0 10f
 

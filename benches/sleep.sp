@@ -1,8 +1,11 @@
 Furlo power-down current after a full wake
 .include ../spice/furlo.spice
 .param vdd=1.8 vddl=1.2
-.param t_en=50n t_off=990n t_noise=860n pace_decay=1e7
+.param t_en=50n t_off=990n t_noise=860n pace_freq=5g pace_decay=2e7
 .include macro.inc
+
+* KLU solves this large netlist faster than the default sparse solver
+.options klu
 
 .tran 1n 3030n
 .control

@@ -7,4 +7,4 @@ With the emitter-to-emitter cap at 11 um (feedback ratio near 0.58) the amplitud
 The emitter input resistance, seen at the tank through the feedback divider, bounds the small-signal loop gain near 1.5 at that ratio. A lower ratio starts faster but raises the amplitude, which in this current-limited core scales with the tank resistance times (1 - n).
 
 ## State
-The emitter cap is now 14 um (n near 0.48). Start-up at typical is 16 ns at code 0, 32 ns at code 4 and 51.7 ns at code 7 with vtune 0.2 V, so code 7 misses the 40 ns share of the ready budget. Amplitude at ff_hot is 0.40 to 0.47 V, above the 0.40 V budget. Both stay open.
+With the emitter cap at 14 um (n near 0.48) and the test legs, start-up at typical took 16 ns at code 0, 32 ns at code 4 and 51.7 ns at code 7 with vtune 0.2 V, and the amplitude at ff_hot was 0.40 to 0.47 V. The real bias legs made both worse, and the feedback capacitors were resized for them (see Start-up gain with the bias legs).
