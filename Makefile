@@ -10,13 +10,16 @@ export TMPDIR := /tmp
 CELLS := furlo_ldo furlo_bias furlo_core furlo_buf
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists seq test sim-top signoff clean
+.PHONY: all schematics netlists seq test sim-top signoff clean
 
 all: netlists seq
 
 netlists: $(NETLISTS)
 
-build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym) scripts/netlist_sch.sh
+schematics:
+	$(PYTHON) xschem/gen/build.py
+
+build/netlist/%.spice: xschem/%.sch scripts/netlist_sch.sh
 	scripts/netlist_sch.sh $*
 
 seq: build/seq/furlo_seq.spice

@@ -36,11 +36,11 @@ cpadn outn 0 150f
 xdut vin vddl 0 vcore iref clk rst_n en code2 code1 code0 vtune outp outn ready fault furlo
 
 * Start-up noise across the tank
-* The passive tank (tails off, .noise at 4.596 GHz) shows 5.8 pA/sqrt(Hz) of
-* differential noise current, the thermal noise of its 500 ohm parallel loss.
-* A Gaussian current held for 4 ps has a density of sigma*sqrt(2*4 ps), so
-* sigma = 2.0 uA. It starts just before bias_en, and its 4 ps steps also set
-* the time step while the core runs.
+* The tank_noise bench (tails steered off, tt) gives 5.7 pA/sqrt(Hz) of
+* differential noise current at 4.6 GHz, the thermal noise of the tank's
+* parallel loss. A Gaussian current held for 4 ps has a density of
+* sigma*sqrt(2*4 ps), so sigma = 2.0 uA. It starts at t_noise, just before
+* the sequencer raises bias_en.
 inoise xdut.xrf.tp xdut.xrf.tn dc 0 trrandom(2 4p {t_noise} 2.0u 0)
 
 * Step pacer

@@ -46,10 +46,10 @@ xdut vcore vddl vin 0 iref ref_en bias_en det_clk code2 code1 code0 vtune outp o
 xwildo ildo 0 cparasitic C=10f
 
 * Start-up noise across the tank
-* The passive tank (tails off, .noise at 4.596 GHz) shows 5.8 pA/sqrt(Hz) of
-* differential noise current, the thermal noise of its 500 ohm parallel loss.
-* A Gaussian current held for 4 ps has a density of sigma*sqrt(2*4 ps), so
-* sigma = 2.0 uA. The 4 ps time step keeps every sample.
+* The tank_noise bench (tails steered off, tt) gives 5.7 pA/sqrt(Hz) of
+* differential noise current at 4.6 GHz, the thermal noise of the tank's
+* parallel loss. A Gaussian current held for 4 ps has a density of
+* sigma*sqrt(2*4 ps), so sigma = 2.0 uA. It starts at the bias_en time.
 inoise xdut.tp xdut.tn dc 0 trrandom(2 4p {t_bias} 2.0u 0)
 
 .control

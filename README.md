@@ -50,7 +50,7 @@ Run the tests of the measurement code:
 
     make test
 
-`make` alone netlists the xschem leaf cells into `build/netlist/` and synthesises the sequencer into `build/seq/furlo_seq.spice`. `make signoff` runs `signoff run signoff/furlo.toml`, which takes several CPU-hours spread over the machine's cores. `sim/ngsim` runs a deck by hand with the kit's OSDI models.
+The leaf schematics are written from device tables by `make schematics` (the tables in `xschem/gen/` hold each device's size and the reason for it, which the schematic shows beside the device), so edit a table and not the `.sch` file. MOS junction areas are left to the kit's models, which compute them from w and ng for a schematic. `make` alone netlists the xschem leaf cells into `build/netlist/` and synthesises the sequencer into `build/seq/furlo_seq.spice`. `make signoff` runs `signoff run signoff/furlo.toml`, which takes several CPU-hours spread over the machine's cores. `sim/ngsim` runs a deck by hand with the kit's OSDI models.
 
 Every package named here was served.
 
@@ -58,11 +58,11 @@ Every package named here was served.
 
 | Folder | Contents |
 |---|---|
-| xschem | Leaf cells as xschem schematics |
+| xschem | Leaf cells as xschem schematics, and in `gen/` the device tables that write them |
 | spice | The tank inductor model and the top cell `furlo` |
 | rtl | The sequencer and its synthesis script |
 | benches | ngspice decks of the sign-off benches |
 | furlo | Measurement code the benches use |
 | signoff | Sign-off configuration, the locked limits and the open items |
-| doc | Design review and notes on design failures |
+| doc | Design review, notes on design failures, and plots with the script that draws them |
 | tests | Tests of the measurement code |

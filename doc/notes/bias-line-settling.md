@@ -8,4 +8,4 @@ The line comes within 0.5 mV in 62 ns at typical, 47 ns at ff_hot and 158 ns at 
 A wider, shorter follower charged faster but conducted in steady state and moved the final current.
 
 The follower and R5 went with the replica loop.
-The plain diode now drives the line directly through the wake bypass (M9, 20 um), and the line comes within 0.8 mV about 60 ns after ref_en at ss_cold (/tmp/bias2/bench/tr_v3_ss_-10.sp).
+The plain diode now drives the line directly through the wake bypass (M9, 20 um), and the line comes within 0.8 mV about 60 ns after ref_en at ss_cold (hand run of the bias block alone, not kept in the tree).

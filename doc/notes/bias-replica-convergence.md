@@ -9,4 +9,4 @@ The 6 mA leg spans 4.92 mA (ss, -10 C) to 7.09 mA (ff, 70 C) into real emitters,
 
 Removing the loop did not cure the startup testbench alone, because its later runs start from the end of the previous transient (see the startup loop note).
 With a reset before each run, the old cell converged too, so the replica was the device that tripped and not the cause.
-Every operating point of the block testbench (/tmp/bias2/bench/op_v3_*.sp) and of the startup circuit (/tmp/bias2/op/v3_*.sp) converged at tt, ss and ff, at -10 and 70 C, in every enable state and with vcore at 0 V or vddl.
+Every operating point of hand runs of the block alone and of the startup circuit (not kept in the tree) converged at tt, ss and ff, at -10 and 70 C, in every enable state and with vcore at 0 V or vddl.

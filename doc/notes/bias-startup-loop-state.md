@@ -5,5 +5,5 @@ Every run after the first started from a state that is no DC solution (tp near -
 The .control loop alters the sources and calls tran again, and ngspice starts that operating point from the end of the previous transient, with the HBT thermal nodes hundreds of kelvin away from ambient.
 
 Putting `reset` at the top of the inner loop, ahead of every alter, makes each run start from a fresh operating point.
-With it, all four runs of /tmp/bias2/startup/reset_v3_tt_-10/run.sp started at vcore = tp = tn = 1.2005 V with no gmin or source stepping failure, and so did the old cell in reset_old_tt_-10.
+With it, all four runs of the startup deck at tt, -10 C, run by hand with the reset added, started at vcore = tp = tn = 1.2005 V with no gmin or source stepping failure, and so did the old cell.
 The reset has to be made in the startup testbench (and in any other testbench that loops over tran), because a cell cannot protect itself from a Newton start at such a state.
