@@ -35,7 +35,7 @@ def main():
     axes[1].set_ylabel("V")
     axes[1].legend(loc="upper left")
     axes[2].plot(edges[:-1], envelope)
-    axes[2].set_ylabel("tank peak, V")
+    axes[2].set_ylabel("tank diff. peak, V")
     axes[2].set_xlabel("time, ns")
     figure.suptitle("Wake-up at typical, code 4, 0.6 V tune (top bench, schematic)")
     figure.tight_layout()

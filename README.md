@@ -14,7 +14,30 @@ Furlo is a 4.596 GHz local-oscillator hard macro on IHP SG13G2 for the RF chain 
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematics (no layout is drawn yet), simulated in ngspice by `signoff sim signoff/furlo.toml top sleep pushing tuning startup ldo_loop` at each corner of the table under it. Rows that still stand in `signoff/pending` are marked open there.
+
+| Figure | Limit | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|---|
+| Output frequency, code 4, 0.6 V | 4.527 to 4.665 GHz at tt, 4.2 to 5.0 GHz elsewhere | 4.574 GHz | 4.419 GHz | 4.754 GHz | top |
+| Ready after bias_en | 100 ns or less | 49.9 ns | 49.9 ns | 50.0 ns | top |
+| Peak Vce through wake and sleep | 1.5 V or less | 0.98 V | 1.01 V | 0.95 V | top |
+| Total power after ready | 30 mW or less at tt | 20.8 mW | 15.2 mW | 27.0 mW | top |
+| vcore, lowest from bias_en to ldo_en low | within 10% of vddl | 1.161 V | 1.114 V | 1.214 V | top |
+| vcore, highest over the run | within 10% of vddl | 1.267 V | 1.210 V | 1.325 V | top |
+| Fine-tune spare each side of 4.596 GHz, best code | 20% or more | 35.8% (code 4) | 49.0% (code 2) | 31.8% (code 7) | tuning |
+| Output power into 100 ohm, worst code and tune | -5 dBm or more | 0.40 dBm | -2.03 dBm | 1.75 dBm | tuning |
+| Peak Vce, every code and tune, and cold at 1.26 V | 1.5 V or less | 0.99 V | 0.99 V | 1.00 V | tuning |
+| Core start-up, slowest of codes 0 and 7 at both tune ends, -10 and 70 C | 50 ns or less | 18.1 ns | 28.7 ns | 14.8 ns | startup |
+| LDO phase margin, worst of 8 points | 45 degrees or more | 57.3 | 57.7 | 57.3 | ldo_loop |
+| Pushing over vin 1.62 to 1.98 V | 1 MHz or less at tt | 0.11 MHz | | | pushing |
+| Core-rail pushing, vtune held | budget 20 MHz/V | 275 MHz/V | | | pushing |
+| Power-down current at 70 C, fast corner | 2 uA or less | SLEEP_TT | SLEEP_SS | SLEEP_FF | sleep |
+
+The power-down limit is set at the fast corner and 70 C, and the sleep bench runs at every corner. Phase noise, the detector mismatch run, the behavioural model and the sequencer's own benches and flow are not built yet. The core-rail pushing misses its budget, which matters for the phase-noise estimate and is open (see `doc/notes/core-rail-pushing.md`).
+
+![Wake-up at typical](doc/plots/wake_tt.png)
+
+The plot is drawn by `doc/plots/plot_wake.py` from the typical top run above.
 
 ## Ports
 
