@@ -47,9 +47,8 @@ inoise xdut.xrf.tp xdut.xrf.tn dc 0 trrandom(2 4p {t_noise} 2.0u 0)
 * ngspice has no time-dependent maximum step, and with the coarse steps of
 * the sleep and LDO states Gear integration damps the tank before the noise
 * can grow. This isolated sine holds the step to a fraction of its period
-* from t_noise on (near 4 ps at 12 GHz), and dies away at pace_decay (1/s)
-* where a bench no longer needs it.
-vpace pace 0 sin(0 1 {pace_freq} {t_noise} {pace_decay})
+* between t_noise and t_pace_end (near 4 ps at 12 GHz).
+bpace pace 0 v = u(time - {t_noise}) * u({t_pace_end} - time) * sin(2 * 3.14159265 * {pace_freq} * (time - {t_noise}))
 rpace pace pace_rc 1k
 cpace pace_rc 0 10f
 

@@ -1,7 +1,7 @@
 Furlo power-down current after a full wake
 .include ../spice/furlo.spice
 .param vdd=1.8 vddl=1.2
-.param t_en=50n t_off=990n t_noise=860n pace_freq=5g pace_decay=2e7
+.param t_en=50n t_off=990n t_noise=860n pace_freq=5g t_pace_end=1030n
 .include macro.inc
 
 * KLU solves this large netlist faster than the default sparse solver

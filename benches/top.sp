@@ -1,7 +1,7 @@
 Furlo whole macro from sleep through ready and back to sleep
 .include ../spice/furlo.spice
 .param vdd=1.8 vddl=1.2
-.param t_en=50n t_off=990n t_noise=860n pace_freq=12g pace_decay=0
+.param t_en=50n t_off=990n t_noise=860n pace_freq=12g t_pace_end=1030n
 .include macro.inc
 
 * KLU solves this large netlist faster than the default sparse solver

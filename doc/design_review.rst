@@ -25,7 +25,10 @@ whose cover is not built yet says so, and its part stands in the pending list
      - Varactors are AC-coupled to the tank through cap_cmim, and their
        tank-side plates are biased through rppd from a filtered vddl tap.
      - ``pushing.kpush_mhz_per_v`` (core rail stepped, tune held) and the
-       pushing row. The phase-noise row is not built yet.
+       pushing row. The varactor path is clean, but the emitter tails follow
+       vcore through the base divider, and the leg capacitance then moves the
+       frequency by 275 MHz/V at typical against the 20 MHz/V budget. This is
+       open, and the phase-noise row is not built yet.
    * - DR2
      - bias_en switched about 10.5 mA onto an LDO carrying 0.1 mA, so vcore
        dipped 0.2 to 0.35 V through the tail headroom and ready missed
