@@ -14,7 +14,7 @@ Furlo is a 4.596 GHz local-oscillator hard macro on IHP SG13G2 for the RF chain 
 
 ## Results
 
-Every figure below comes from the schematics (no layout is drawn yet), simulated in ngspice by `signoff sim signoff/furlo.toml top sleep pushing tuning startup ldo_loop` at each corner of the table under it. Rows that still stand in `signoff/pending` are marked open there.
+Every figure below comes from the schematics (no layout is drawn yet), simulated in ngspice at each corner by `signoff sim signoff/furlo.toml top sleep pushing tuning startup ldo_loop`. The top figures came out the same, to 0.1 mV, in the sign-off run of `.ci/run` on a clean clone. Rows that still stand open are listed in `signoff/pending`.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
@@ -31,9 +31,8 @@ Every figure below comes from the schematics (no layout is drawn yet), simulated
 | LDO phase margin, worst of 8 points | 45 degrees or more | 57.3 | 57.7 | 57.3 | ldo_loop |
 | Pushing over vin 1.62 to 1.98 V | 1 MHz or less at tt | 0.11 MHz | | | pushing |
 | Core-rail pushing, vtune held | budget 20 MHz/V | 275 MHz/V | | | pushing |
-| Power-down current at 70 C, fast corner | 2 uA or less | SLEEP_TT | SLEEP_SS | SLEEP_FF | sleep |
 
-The power-down limit is set at the fast corner and 70 C, and the sleep bench runs at every corner. Phase noise, the detector mismatch run, the behavioural model and the sequencer's own benches and flow are not built yet. The core-rail pushing misses its budget, which matters for the phase-noise estimate and is open (see `doc/notes/core-rail-pushing.md`).
+The power-down current (2 uA or less, sleep bench, every corner) has no figure here yet. The sleep bench runs a full wake through the transistor sequencer and then 2 us of sleep, and the first sweep's runs were stopped by their 60-minute time-out. The bench now has 105 minutes and a step pacer that ends with the wake, and its figures come from the sign-off run of CI. Phase noise, the detector mismatch run, the behavioural model and the sequencer's own benches and flow are not built yet. The core-rail pushing misses its budget, which matters for the phase-noise estimate and is open (see `doc/notes/core-rail-pushing.md`).
 
 ![Wake-up at typical](doc/plots/wake_tt.png)
 
