@@ -35,20 +35,12 @@ cpadn outn 0 150f
 
 xdut vin vddl 0 vcore iref clk rst_n en code2 code1 code0 vtune outp outn ready fault furlo
 
-* Start-up noise across the tank
-* The tank_noise bench (tails steered off, tt) gives 5.7 pA/sqrt(Hz) of
-* differential noise current at 4.6 GHz, the thermal noise of the tank's
-* parallel loss. A Gaussian current held for 4 ps has a density of
-* sigma*sqrt(2*4 ps), so sigma = 2.0 uA. It starts at t_noise, just before
-* the sequencer raises bias_en.
-inoise xdut.xrf.tp xdut.xrf.tn dc 0 trrandom(2 4p {t_noise} 2.0u 0)
-
 * Step pacer
 * ngspice has no time-dependent maximum step, and with the coarse steps of
-* the sleep and LDO states Gear integration damps the tank before the noise
-* can grow. This isolated sine holds the step to a fraction of its period
-* between t_noise and t_pace_end (near 4 ps at 12 GHz).
-bpace pace 0 v = u(time - {t_noise}) * u({t_pace_end} - time) * sin(2 * 3.14159265 * {pace_freq} * (time - {t_noise}))
+* the sleep and LDO states Gear integration damps the tank before the
+* oscillation can grow. This isolated sine holds the step to a fraction of
+* its period between t_pace and t_pace_end (near 4 ps at 12 GHz).
+bpace pace 0 v = u(time - {t_pace}) * u({t_pace_end} - time) * sin(2 * 3.14159265 * {pace_freq} * (time - {t_pace}))
 rpace pace pace_rc 1k
 cpace pace_rc 0 10f
 

@@ -1,14 +1,15 @@
 Furlo power-down current after a full wake
 .include ../spice/furlo.spice
 .param vdd=1.8 vddl=1.2
-.param t_en=50n t_off=990n t_noise=860n pace_freq=5g t_pace_end=1030n
+.param t_en=50n t_off=945n t_pace=860n pace_freq=12g t_pace_end=975n
 .include macro.inc
 
 * KLU solves this large netlist faster than the default sparse solver
 .options klu
 
-.tran 1n 3030n
+.tran 1n 3000n
 .control
+save v(vin) v(vddl) i(vvin) i(vvddl) v(ready) v(xdut.ref_en) v(en)
 run
 wrdata sleep.dat v(vin) v(vddl) i(vvin) i(vvddl) v(ready) v(xdut.ref_en) v(en)
 .endc

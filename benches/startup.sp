@@ -48,9 +48,16 @@ xwildo ildo 0 cparasitic C=10f
 * Start-up noise across the tank
 * The tank_noise bench (tails steered off, tt) gives 5.7 pA/sqrt(Hz) of
 * differential noise current at 4.6 GHz, the thermal noise of the tank's
-* parallel loss. A Gaussian current held for 4 ps has a density of
-* sigma*sqrt(2*4 ps), so sigma = 2.0 uA. It starts at the bias_en time.
-inoise xdut.tp xdut.tn dc 0 trrandom(2 4p {t_bias} 2.0u 0)
+* parallel loss. A Gaussian value held for 20 ps has a density of
+* sigma*sqrt(2*20 ps), so sigma = 0.9 uA. It starts at the bias_en time.
+* ngspice's trrandom current source injects nothing (1e-21 A rms in a test
+* deck), so a trrandom voltage source drives a behavioural current instead.
+* Each new value is a breakpoint, which is why it is held for 20 ps, and
+* the values start 1.7 ps after the bias_en edge, because a breakpoint that
+* falls on a source edge or the stop time stops the run (time step too small).
+vnoise noise 0 dc 0 trrandom(2 20p {t_bias + 1.7p} 0.9u 0)
+rnoise noise 0 1meg
+bnoise xdut.tp xdut.tn i = v(noise)
 
 .control
 save v(bias_en) v(xdut.tp) v(xdut.tn) v(vcore)

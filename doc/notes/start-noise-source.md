@@ -1,0 +1,7 @@
+# Start-up noise source
+
+The top, sleep and startup decks of the first cut seeded the core with `inoise tp tn dc 0 trrandom(2 4p td 2.0u 0)`, a Gaussian current sized from the tank's noise density. A test deck with that source into 1 ohm gave 1e-21 A rms, against 2.0 uA from the same trrandom on a voltage source, so ngspice 45's trrandom current source injects nothing. The start-up times of the first sweep (18.1 ns at tt, 28.7 ns at ss_cold) and the ready times of the top bench were therefore seeded by the bias_en edge and the circuit's own asymmetry, not by noise.
+
+Noise that works comes from a trrandom voltage source driving a behavioural current across the tank. Every new value of that source is a breakpoint, after which ngspice restarts at a tenth of the step with first-order integration. With 4 ps values a test deck took 99,657 time points for 90 ns against 108 without the source.
+
+The startup bench now uses that form with values held for 20 ps (0.9 uA, the same density at 4.6 GHz). The top and sleep decks carry no noise source. In the top deck the breakpoints would cost about 60% more time points over the 140 ns that the core runs, and a first try with 4 ps values stopped at ff_hot with a time step too small in the buffer HBT at the first det_clk edge (882.2 ns). The sleep bench times nothing, so it needs no seed. The ready time of the top bench is still seeded by the bias_en edge, and that stays open in `signoff/pending`.
