@@ -107,7 +107,8 @@ whose cover is not built yet says so, and its part stands in the pending list
      - moderate
      - Each row runs once, noise sources start at bias_en, and circuit faults
        aim at the short benches.
-     - The CI wall time printed by ``.ci/run``.
+     - The CI wall time printed by ``.ci/run``, 1,914 s in the clean-clone
+       run with the sleep bench fixed (see the note on its run time).
    * - S1
      - A short en pulse leaves both synchroniser flops set with the state in
        SLEEP and the gate closed, so a later en edge can clock the state

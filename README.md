@@ -14,29 +14,30 @@ Furlo is a 4.596 GHz local-oscillator hard macro on IHP SG13G2 for the RF chain 
 
 ## Results
 
-Every figure below comes from the schematics (no layout is drawn yet), simulated in ngspice at each corner by `signoff sim signoff/furlo.toml top sleep pushing tuning startup ldo_loop`. The top figures came out the same, to 0.1 mV, in the sign-off run of `.ci/run` on a clean clone. Rows that still stand open are listed in `signoff/pending`.
+Every figure below comes from the schematics (no layout is drawn yet), simulated in ngspice at each corner by the sign-off run of `.ci/run` on a clean clone, which ended SIGNOFF OPEN after 1,914 s. Rows that still stand open are listed in `signoff/pending`.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| Output frequency, code 4, 0.6 V | 4.527 to 4.665 GHz at tt, 4.2 to 5.0 GHz elsewhere | 4.574 GHz | 4.419 GHz | 4.754 GHz | top |
+| Output frequency, code 4, 0.6 V | 4.527 to 4.665 GHz at tt, 4.2 to 5.0 GHz elsewhere | 4.573 GHz | 4.419 GHz | 4.754 GHz | top |
 | Ready after bias_en | 100 ns or less | 49.9 ns | 49.9 ns | 50.0 ns | top |
 | Peak Vce through wake and sleep | 1.5 V or less | 0.98 V | 1.01 V | 0.95 V | top |
 | Total power after ready | 30 mW or less at tt | 20.8 mW | 15.2 mW | 27.0 mW | top |
 | vcore, lowest from bias_en to ldo_en low | within 10% of vddl | 1.161 V | 1.114 V | 1.214 V | top |
-| vcore, highest over the run | within 10% of vddl | 1.267 V | 1.210 V | 1.325 V | top |
+| vcore, highest over the run | within 10% of vddl | 1.265 V | 1.209 V | 1.324 V | top |
+| Power-down current, last 1 us of 2 us asleep | 2 uA or less | 0.14 uA | 0.002 uA | 0.96 uA | sleep |
 | Fine-tune spare each side of 4.596 GHz, best code | 20% or more | 35.8% (code 4) | 49.0% (code 2) | 31.8% (code 7) | tuning |
 | Output power into 100 ohm, worst code and tune | -5 dBm or more | 0.40 dBm | -2.03 dBm | 1.75 dBm | tuning |
 | Peak Vce, every code and tune, and cold at 1.26 V | 1.5 V or less | 0.99 V | 0.99 V | 1.00 V | tuning |
-| Core start-up, slowest of codes 0 and 7 at both tune ends, -10 and 70 C | 50 ns or less | 18.1 ns | 28.7 ns | 14.8 ns | startup |
-| LDO phase margin, worst of 8 points | 45 degrees or more | 57.3 | 57.7 | 57.3 | ldo_loop |
+| Core start-up from tank noise, slowest of codes 0 and 7 at both tune ends, -10 and 70 C | 50 ns or less | 16.1 ns | 23.5 ns | 14.6 ns | startup |
+| LDO phase margin, worst of 8 points | 45 degrees or more | 57.3 | 57.6 | 57.3 | ldo_loop |
 | Pushing over vin 1.62 to 1.98 V | 1 MHz or less at tt | 0.11 MHz | | | pushing |
 | Core-rail pushing, vtune held | budget 20 MHz/V | 275 MHz/V | | | pushing |
 
-The power-down current (2 uA or less, sleep bench, every corner) has no figure here yet. The sleep bench runs a full wake through the transistor sequencer and then 2 us of sleep, and the first sweep's runs were stopped by their 60-minute time-out. The bench now has 105 minutes and a step pacer that ends with the wake, and its figures come from the sign-off run of CI. Phase noise, the detector mismatch run, the behavioural model and the sequencer's own benches and flow are not built yet. The core-rail pushing misses its budget, which matters for the phase-noise estimate and is open (see `doc/notes/core-rail-pushing.md`).
+The top bench's ready time is seeded by the bias_en edge and the circuit's own asymmetry, not by tank noise, because ngspice's trrandom current source injects nothing and a trrandom voltage source makes the whole-macro run too slow (see `doc/notes/start-noise-source.md`). The startup bench, which holds the start-up row, is seeded by noise sized from the tank's noise density. Phase noise, the detector mismatch run, the behavioural model and the sequencer's own benches and flow are not built yet. The core-rail pushing misses its budget, which matters for the phase-noise estimate and is open (see `doc/notes/core-rail-pushing.md`).
 
 ![Wake-up at typical](doc/plots/wake_tt.png)
 
-The plot is drawn by `doc/plots/plot_wake.py` from the typical top run above.
+The plot is drawn by `doc/plots/plot_wake.py` from the typical top run of the same sign-off run.
 
 ## Ports
 
@@ -72,7 +73,7 @@ Run the tests of the measurement code:
 
     make test
 
-The leaf schematics are written from device tables by `make schematics` (the tables in `xschem/gen/` hold each device's size and the reason for it, which the schematic shows beside the device), so edit a table and not the `.sch` file. MOS junction areas are left to the kit's models, which compute them from w and ng for a schematic. `make` alone netlists the xschem leaf cells into `build/netlist/` and synthesises the sequencer into `build/seq/furlo_seq.spice`. `make signoff` runs `signoff run signoff/furlo.toml`, which takes several CPU-hours spread over the machine's cores. `sim/ngsim` runs a deck by hand with the kit's OSDI models.
+The leaf schematics are written from device tables by `make schematics` (the tables in `xschem/gen/` hold each device's size and the reason for it, which the schematic shows beside the device), so edit a table and not the `.sch` file. MOS junction areas are left to the kit's models, which compute them from w and ng for a schematic. `make` alone netlists the xschem leaf cells into `build/netlist/` and synthesises the sequencer into `build/seq/furlo_seq.spice`. `make signoff` runs `signoff run signoff/furlo.toml`, which took 32 minutes on 8 cores in the run above. `sim/ngsim` runs a deck by hand with the kit's OSDI models.
 
 Every package named here was served.
 

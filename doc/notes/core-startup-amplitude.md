@@ -8,3 +8,5 @@ The emitter input resistance, seen at the tank through the feedback divider, bou
 
 ## State
 With the emitter cap at 14 um (n near 0.48) and the test legs, start-up at typical took 16 ns at code 0, 32 ns at code 4 and 51.7 ns at code 7 with vtune 0.2 V, and the amplitude at ff_hot was 0.40 to 0.47 V. The real bias legs made both worse, and the feedback capacitors were resized for them (see Start-up gain with the bias legs).
+
+The trrandom current source of these runs injected nothing (see `start-noise-source.md`), so the start-up times above were seeded by the bias_en edge. The startup bench now injects working noise.
