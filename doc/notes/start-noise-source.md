@@ -4,4 +4,4 @@ The top, sleep and startup decks of the first cut seeded the core with `inoise t
 
 Noise that works comes from a trrandom voltage source driving a behavioural current across the tank. Every new value of that source is a breakpoint, after which ngspice restarts at a tenth of the step with first-order integration. With 4 ps values a test deck took 99,657 time points for 90 ns against 108 without the source.
 
-The startup bench now uses that form with values held for 20 ps (0.9 uA, the same density at 4.6 GHz). The top and sleep decks carry no noise source. In the top deck the breakpoints would cost about 60% more time points over the 140 ns that the core runs, and a first try with 4 ps values stopped at ff_hot with a time step too small in the buffer HBT at the first det_clk edge (882.2 ns). The sleep bench times nothing, so it needs no seed. The ready time of the top bench is still seeded by the bias_en edge, and that stays open in `signoff/pending`.
+The startup bench now uses that form with values held for 20 ps (0.9 uA, the same density at 4.6 GHz). The top and sleep decks carry no noise source. In the top deck the breakpoints would cost roughly 60% more time points over the 140 ns that the core runs (an estimate from the restart after each breakpoint, about 8 steps in every 20 ps instead of 5, not a run), and a first try with 4 ps values stopped at ff_hot with a time step too small in the buffer HBT at the first det_clk edge (882.2 ns). The sleep bench times nothing, so it needs no seed. The ready time of the top bench is still seeded by the bias_en edge, and that stays open in `signoff/pending`.
