@@ -9,8 +9,11 @@ Furlo power-down current after a full wake
 
 .tran 1n 3000n
 .control
-save v(vin) v(vddl) i(vvin) i(vvddl) v(ready) v(xdut.ref_en) v(en)
+* Keep only the written vectors, since every node of the whole macro
+* over some 50,000 time points fills several GB
+set vectors = ( v(vin) v(vddl) i(vvin) i(vvddl) v(ready) v(xdut.ref_en) v(en) )
+save $vectors
 run
-wrdata sleep.dat v(vin) v(vddl) i(vvin) i(vvddl) v(ready) v(xdut.ref_en) v(en)
+wrdata sleep.dat $vectors
 .endc
 .end

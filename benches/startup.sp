@@ -49,7 +49,7 @@ xwildo ildo 0 cparasitic C=10f
 * The tank_noise bench (tails steered off, tt) gives 5.7 pA/sqrt(Hz) of
 * differential noise current at 4.6 GHz, the thermal noise of the tank's
 * parallel loss. A Gaussian value held for 20 ps has a density of
-* sigma*sqrt(2*20 ps), so sigma = 0.9 uA. It starts at the bias_en time.
+* sigma*sqrt(2*20 ps), so sigma = 0.9 uA.
 * ngspice's trrandom current source injects nothing (1e-21 A rms in a test
 * deck), so a trrandom voltage source drives a behavioural current instead.
 * Each new value is a breakpoint, which is why it is held for 20 ps, and

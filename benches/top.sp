@@ -11,8 +11,9 @@ Furlo whole macro from sleep through ready and back to sleep
 .control
 * Keep only the written vectors, since every node of the whole macro
 * over some 50,000 time points fills several GB
-save v(outp) v(outn) v(vcore) v(vin) v(vddl) i(vvin) i(vvddl) v(xdut.bias_en) v(ready) v(xdut.ldo_en) v(fault) v(xdut.xrf.tp) v(xdut.xrf.tn) v(xdut.xrf.tail_p) v(xdut.xrf.tail_n) v(xdut.xrf.tail_buf) v(xdut.xrf.xcore.rect) v(xdut.xrf.xcore.ref) v(xdut.xrf.xbias.tail_p_dummy) v(xdut.xrf.xbias.tail_n_dummy) v(xdut.xrf.xbias.tail_buf_dummy) v(xdut.xrf.xbias.ibias_det_dummy)
+set vectors = ( v(outp) v(outn) v(vcore) v(vin) v(vddl) i(vvin) i(vvddl) v(xdut.bias_en) v(ready) v(xdut.ldo_en) v(fault) v(xdut.xrf.tp) v(xdut.xrf.tn) v(xdut.xrf.tail_p) v(xdut.xrf.tail_n) v(xdut.xrf.tail_buf) v(xdut.xrf.xcore.rect) v(xdut.xrf.xcore.ref) v(xdut.xrf.xbias.tail_p_dummy) v(xdut.xrf.xbias.tail_n_dummy) v(xdut.xrf.xbias.tail_buf_dummy) v(xdut.xrf.xbias.ibias_det_dummy) )
+save $vectors
 run
-wrdata top.dat v(outp) v(outn) v(vcore) v(vin) v(vddl) i(vvin) i(vvddl) v(xdut.bias_en) v(ready) v(xdut.ldo_en) v(fault) v(xdut.xrf.tp) v(xdut.xrf.tn) v(xdut.xrf.tail_p) v(xdut.xrf.tail_n) v(xdut.xrf.tail_buf) v(xdut.xrf.xcore.rect) v(xdut.xrf.xcore.ref) v(xdut.xrf.xbias.tail_p_dummy) v(xdut.xrf.xbias.tail_n_dummy) v(xdut.xrf.xbias.tail_buf_dummy) v(xdut.xrf.xbias.ibias_det_dummy)
+wrdata top.dat $vectors
 .endc
 .end
