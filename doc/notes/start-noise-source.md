@@ -5,3 +5,5 @@ The top, sleep and startup decks of the first cut seeded the core with `inoise t
 Noise that works comes from a trrandom voltage source driving a behavioural current across the tank. Every new value of that source is a breakpoint, after which ngspice restarts at a tenth of the step with first-order integration. With 4 ps values a test deck took 99,657 time points for 90 ns against 108 without the source.
 
 The startup bench now uses that form with values held for 20 ps (0.9 uA, the same density at 4.6 GHz). The top and sleep decks carry no noise source. In the top deck the breakpoints would cost roughly 60% more time points over the 140 ns that the core runs (an estimate from the restart after each breakpoint, about 8 steps in every 20 ps instead of 5, not a run), and a first try with 4 ps values stopped at ff_hot with a time step too small in the buffer HBT at the first det_clk edge (882.2 ns). The sleep bench times nothing, so it needs no seed. The ready time of the top bench is still seeded by the bias_en edge, and that stays open in `signoff/pending`.
+
+The first startup run with the new source stopped at ss_cold 70 C with a time step too small in the buffer HBT at exactly 100 ns, the stop time. Values held 20 ps from the 5 ns bias_en edge put a breakpoint on the stop time and on the end of the bias_en ramp. The values now start 1.7 ps after the edge, off every source edge, and the startup bench then ran at ss_cold, tt and ff_hot (start-up at most 23.5 ns, `signoff sim` of the startup bench at each corner).
