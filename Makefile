@@ -5,26 +5,26 @@ KIT := $(PDK_ROOT)/ihp-sg13g2
 STDCELL_LIB := $(KIT)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 STDCELL_SPICE := $(KIT)/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 PYTHON ?= python3
+export PDK_ROOT
+export PDK := ihp-sg13g2
 export TMPDIR := /tmp
 
 CELLS := furlo_ldo furlo_bias furlo_core furlo_buf
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all schematics netlists seq test sim-top signoff clean
+.PHONY: all deps netlists seq test sim-top signoff clean
 
 all: netlists seq
 
 netlists: $(NETLISTS)
 
-schematics:
-	$(PYTHON) xschem/gen/build.py
-
-build/netlist/%.spice: xschem/%.sch scripts/netlist_sch.sh
+build/netlist/%.spice: $(wildcard xschem/*.sch xschem/*.sym) scripts/netlist_sch.sh
 	scripts/netlist_sch.sh $*
 
 seq: build/seq/furlo_seq.spice
 
 build/seq/furlo_seq.v: rtl/furlo_seq.sv rtl/synth.ys
+	@echo "== synthesising the sequencer onto the kit's standard cells"
 	mkdir -p build/seq
 	sed -e 's|{LIB}|$(STDCELL_LIB)|g' -e 's|{OUT}|$(abspath $@)|g' rtl/synth.ys > build/seq/synth.ys
 	cd rtl && yosys -q -l ../build/seq/yosys.log -s ../build/seq/synth.ys
@@ -32,14 +32,20 @@ build/seq/furlo_seq.v: rtl/furlo_seq.sv rtl/synth.ys
 build/seq/furlo_seq.spice: build/seq/furlo_seq.v rtl/verilog_to_spice.py
 	$(PYTHON) rtl/verilog_to_spice.py $< $(STDCELL_SPICE) $@
 
-test:
-	$(PYTHON) -m pytest -q tests
+deps:
+	@echo "== installing the Python packages of requirements.txt"
+	$(PYTHON) -m pip install --disable-pip-version-check -q -r requirements.txt
 
-sim-top: all
-	signoff sim signoff/furlo.toml top --corner tt
+test: deps
+	@echo "== running the tests of the measurement code"
+	$(PYTHON) -m pytest -v tests
 
-signoff: all
-	signoff run signoff/furlo.toml
+sim-top: deps all
+	@echo "== simulating the whole macro at tt, sleep to ready and back (about 35 minutes on one core)"
+	scripts/heartbeat.sh "top at tt" signoff sim signoff/furlo.toml top --corner tt
+
+signoff: deps all
+	scripts/heartbeat.sh "signoff run" signoff run signoff/furlo.toml
 
 clean:
 	rm -rf build
