@@ -50,14 +50,14 @@ xb vcore_b vddl vin 0 irefb con_b bias_b zero_b con_b zero_b zero_b vtune_b outp
 ikickb xb.tp xb.tn pulse(0 1m 0.1n 50p 50p 100p 1)
 
 .control
-save v(outp_a) v(outn_a) v(vcore_a) v(outp_b) v(outn_b) v(vcore_b)
+save v(outp_a) v(outn_a) v(vcore_a) v(xa.tp) v(xa.tn) v(outp_b) v(outn_b) v(vcore_b) v(xb.tp) v(xb.tn)
 
 * Sweep the input rail, copy b idle
 foreach supply 1.62 1.8 1.98
   reset
   alter vvin dc = $supply
   tran 3p 30n
-  wrdata pushing_vin_{$supply}.dat v(outp_a) v(outn_a) v(vcore_a)
+  wrdata pushing_vin_{$supply}.dat v(outp_a) v(outn_a) v(vcore_a) v(xa.tp) v(xa.tn)
 end
 
 * Step the core rail, copy a idle
@@ -67,7 +67,7 @@ foreach rail 1.15 1.25
   alter vbiasb dc = vddl
   alter vvcoreb dc = $rail
   tran 3p 30n
-  wrdata pushing_vcore_{$rail}.dat v(outp_b) v(outn_b) v(vcore_b)
+  wrdata pushing_vcore_{$rail}.dat v(outp_b) v(outn_b) v(vcore_b) v(xb.tp) v(xb.tn)
 end
 .endc
 .end

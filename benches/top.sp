@@ -4,6 +4,19 @@ Furlo whole macro from sleep through ready and back to sleep
 .param t_en=50n t_off=945n t_pace=860n pace_freq=12g t_pace_end=975n
 .include macro.inc
 
+* Start-up noise across the tank, as in the startup deck
+* 0.9 uA held 20 ps is the tank's 5.7 pA/sqrt(Hz) at 4.6 GHz (tank_noise
+* bench). bias_en rises 0.7 ns after the clock edge at 872 ns, the same
+* cycle at every corner, so the values start 1.7 ps after that edge, off
+* every source edge and the stop time, and the window closes 40 ns later on
+* one of its own breakpoints. The post checks that the window covers bias_en.
+.param t_noise={872n + 1.7p} t_noise_end={t_noise + 40n}
+vnoise noise 0 dc 0 trrandom(2 20p {t_noise} 0.9u 0)
+rnoise noise 0 1meg
+bwindow noise_win 0 v = v(noise) * u(time - {t_noise}) * u({t_noise_end} - time)
+rwindow noise_win 0 1meg
+bnoise xdut.xrf.tp xdut.xrf.tn i = v(noise_win)
+
 * KLU solves this large netlist faster than the default sparse solver
 .options klu
 
@@ -11,7 +24,7 @@ Furlo whole macro from sleep through ready and back to sleep
 .control
 * Keep only the written vectors, since every node of the whole macro
 * over some 50,000 time points fills several GB
-set vectors = ( v(outp) v(outn) v(vcore) v(vin) v(vddl) i(vvin) i(vvddl) v(xdut.bias_en) v(ready) v(xdut.ldo_en) v(fault) v(xdut.xrf.tp) v(xdut.xrf.tn) v(xdut.xrf.tail_p) v(xdut.xrf.tail_n) v(xdut.xrf.tail_buf) v(xdut.xrf.xcore.rect) v(xdut.xrf.xcore.ref) v(xdut.xrf.xbias.tail_p_dummy) v(xdut.xrf.xbias.tail_n_dummy) v(xdut.xrf.xbias.tail_buf_dummy) v(xdut.xrf.xbias.ibias_det_dummy) )
+set vectors = ( v(outp) v(outn) v(vcore) v(vin) v(vddl) i(vvin) i(vvddl) v(xdut.bias_en) v(ready) v(xdut.ldo_en) v(fault) v(xdut.xrf.tp) v(xdut.xrf.tn) v(xdut.xrf.tail_p) v(xdut.xrf.tail_n) v(xdut.xrf.tail_buf) v(xdut.xrf.xcore.rect) v(xdut.xrf.xcore.ref) v(xdut.xrf.xbias.tail_p_dummy) v(xdut.xrf.xbias.tail_n_dummy) v(xdut.xrf.xbias.tail_buf_dummy) v(xdut.xrf.xbias.ibias_det_dummy) v(noise_win) )
 save $vectors
 run
 wrdata top.dat $vectors

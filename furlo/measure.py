@@ -94,6 +94,20 @@ def fundamental(time, value, freq, start=0.0, stop=None):
     return math.hypot(cosine, sine)
 
 
+def live_amplitude(time, value, floor, start=0.0, stop=None):
+    """Half the peak-to-peak of a differential signal over a window, which must reach floor.
+
+    A figure that times or counts an oscillation calls this first, so that a
+    dead tank whose noise still crosses zero fails instead of passing.
+    """
+    _, value = _window(time, value, start, stop)
+    amplitude = 0.5 * float(value.max() - value.min())
+    if amplitude < floor:
+        raise MeasurementError(f"differential peak of {amplitude * 1e3:.2f} mV is under the {floor * 1e3:.0f} mV floor, "
+                               "so the tank is not oscillating")
+    return amplitude
+
+
 def power_dbm(amplitude, load_ohm):
     """Power of a sine of peak amplitude into a resistive load, in dBm."""
     if load_ohm <= 0:

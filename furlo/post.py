@@ -1,5 +1,6 @@
 """Figures of the furlo benches from the waveforms their decks write."""
 
+import math
 import os
 import sys
 from pathlib import Path
@@ -10,6 +11,13 @@ from furlo import measure
 
 F0 = 4.596e9
 LOAD_OHM = 100.0
+
+# Differential tank peak that a live oscillation must reach: the top of the
+# detector's 100 to 300 mV trip window
+LIVE_FLOOR_V = 0.3
+
+# Start-up noise current of the top deck, rms
+NOISE_SIGMA_A = 0.9e-6
 
 HBT_PAIRS = {
     "core_p": ("tp", "tail_p"),
@@ -26,7 +34,7 @@ HBT_PAIRS = {
 
 HBT_NODES = ["tp", "tn", "tail_p", "tail_n", "tail_buf", "rect", "ref",
              "tail_p_dummy", "tail_n_dummy", "tail_buf_dummy", "ibias_det_dummy"]
-TOP_VECTORS = ["outp", "outn", "vcore", "vin", "vddl", "i_vin", "i_vddl", "bias_en", "ready", "ldo_en", "fault", *HBT_NODES]
+TOP_VECTORS = ["outp", "outn", "vcore", "vin", "vddl", "i_vin", "i_vddl", "bias_en", "ready", "ldo_en", "fault", *HBT_NODES, "noise_win"]
 TUNING_VECTORS = ["outp", "outn", "vcore", *HBT_NODES]
 CODES = range(8)
 TUNE_ENDS = ("0.2", "1.0")
@@ -44,21 +52,35 @@ def mean_over(time, value, start, stop):
     return float(np.trapezoid(value[keep], time[keep]) / (time[keep][-1] - time[keep][0]))
 
 
+def start_noise(time, noise, t_bias, sigma=NOISE_SIGMA_A):
+    """Rms of the start-up noise current, which must be on at the bias_en edge and carry its size."""
+    before = (time >= t_bias - 0.5e-9) & (time <= t_bias)
+    if not np.any(noise[before] != 0):
+        raise measure.MeasurementError("no start-up noise in the 0.5 ns before bias_en")
+    rms = math.sqrt(mean_over(time, noise ** 2, t_bias, t_bias + 30e-9))
+    if not 0.5 * sigma < rms < 1.5 * sigma:
+        raise measure.MeasurementError(f"start-up noise of {rms * 1e6:.3f} uA rms, expected {sigma * 1e6:.2f} uA")
+    return rms
+
+
 def top(folder):
     data = measure.read_wrdata(folder / "top.dat", TOP_VECTORS)
     time = data["time"]
     half = 0.5 * float(np.median(data["vddl"]))
     t_bias = measure.edge_time(time, data["bias_en"], half, rising=True)
+    noise = start_noise(time, data["noise_win"], t_bias)
     t_ready = measure.edge_time(time, data["ready"], half, rising=True, start=t_bias)
     t_ldo_off = measure.edge_time(time, data["ldo_en"], half, rising=False, start=t_ready)
     t_bias_off = measure.edge_time(time, data["bias_en"], half, rising=False, start=t_ready)
     window = (t_ready + 10e-9, t_bias_off - 1e-9)
+    tank = measure.live_amplitude(time, data["tp"] - data["tn"], LIVE_FLOOR_V, *window)
     differential = data["outp"] - data["outn"]
     freq = measure.frequency(time, differential, *window)
     power = data["vin"] * -data["i_vin"] + data["vddl"] * -data["i_vddl"]
     vce, worst = measure.peak_vce(vce_pairs(data))
     up = (time >= t_bias - 5e-9) & (time <= t_ldo_off)
-    print(f"bias_en at {t_bias * 1e9:.2f} ns, ready at {t_ready * 1e9:.2f} ns, worst Vce in {worst}")
+    print(f"bias_en at {t_bias * 1e9:.2f} ns with {noise * 1e6:.2f} uA rms of start-up noise, ready at {t_ready * 1e9:.2f} ns")
+    print(f"tank differential peak {tank * 1e3:.0f} mV after ready, worst Vce in {worst}")
     print(f"f_out_ghz = {freq / 1e9:.6f}")
     print(f"t_ready_ns = {(t_ready - t_bias) * 1e9:.3f}")
     print(f"vce_peak_v = {vce:.4f}")
@@ -73,7 +95,7 @@ def spare(low, high, target=F0):
     return min(target - low, high - target) / (high - low) * 100
 
 
-def steady(folder, name, least_amplitude=0.02):
+def steady(folder, name, least_amplitude=LIVE_FLOOR_V):
     """Frequency, output power and peak Vce of one steady-state run.
 
     A tank whose differential amplitude stays under least_amplitude is not
@@ -128,7 +150,7 @@ def startup(folder):
             time, differential = data["time"], data["tp"] - data["tn"]
             half = 0.5 * float(np.median(data["vcore"]))
             t_bias = measure.edge_time(time, data["bias_en"], half, rising=True)
-            final = 0.5 * (differential[time > time[-1] - 10e-9].max() - differential[time > time[-1] - 10e-9].min())
+            final = measure.live_amplitude(time, differential, LIVE_FLOOR_V, time[-1] - 10e-9)
             t_start = measure.envelope_time(time, differential, F0, 0.9, final, start=t_bias) - t_bias
             print(f"code {code} tune {tune} V: {final * 1e3:.0f} mV differential peak, 90 % at {t_start * 1e9:.2f} ns")
             slowest = max(slowest, t_start)
@@ -151,12 +173,13 @@ def sleep(folder):
 
 
 def pushing(folder):
-    def tone(name, vectors):
-        data = measure.read_wrdata(folder / name, vectors)
-        return measure.frequency(data["time"], data[vectors[0]] - data[vectors[1]], *SETTLED)
+    def tone(name):
+        data = measure.read_wrdata(folder / name, ["outp", "outn", "vcore", "tp", "tn"])
+        measure.live_amplitude(data["time"], data["tp"] - data["tn"], LIVE_FLOOR_V, *SETTLED)
+        return measure.frequency(data["time"], data["outp"] - data["outn"], *SETTLED)
 
-    by_input = [tone(f"pushing_vin_{supply}.dat", ["outp", "outn", "vcore"]) for supply in ("1.62", "1.8", "1.98")]
-    by_rail = [tone(f"pushing_vcore_{rail}.dat", ["outp", "outn", "vcore"]) for rail in ("1.15", "1.25")]
+    by_input = [tone(f"pushing_vin_{supply}.dat") for supply in ("1.62", "1.8", "1.98")]
+    by_rail = [tone(f"pushing_vcore_{rail}.dat") for rail in ("1.15", "1.25")]
     for supply, freq in zip(("1.62", "1.8", "1.98"), by_input):
         print(f"vin {supply} V: {freq / 1e9:.6f} GHz")
     for rail, freq in zip(("1.15", "1.25"), by_rail):

@@ -130,3 +130,18 @@ def test_read_wrdata_garbled(tmp_path):
     path.write_text(" 0 1.0 0 2.0\n 1e-9 1.5\n")
     with pytest.raises(measure.MeasurementError):
         measure.read_wrdata(path, ["a", "b"])
+
+
+def test_live_amplitude_of_known_sine():
+    print("live amplitude over a window, both sides of the floor")
+    time, value = sine(amplitude=0.45)
+    assert measure.live_amplitude(time, value, 0.3) == pytest.approx(0.45, rel=1e-3)
+    with pytest.raises(measure.MeasurementError):
+        measure.live_amplitude(time, value, 0.9)
+
+
+def test_live_amplitude_of_noise_fails():
+    rng = np.random.default_rng(7)
+    time = np.linspace(0, 10e-9, 10001)
+    with pytest.raises(measure.MeasurementError):
+        measure.live_amplitude(time, 1e-3 * rng.standard_normal(time.size), 0.3)

@@ -56,3 +56,131 @@ def test_steady_run_garbled(tmp_path):
     (tmp_path / "run.dat").write_text("0 1 2\n")
     with pytest.raises(measure.MeasurementError):
         post.steady(tmp_path, "run.dat")
+
+
+# Dead tanks: every figure that times or counts oscillation must fail
+
+RNG = np.random.default_rng(11)
+
+
+def printed_figures(text):
+    return {name: float(value) for name, _, value in
+            (line.partition(" = ") for line in text.splitlines()) if value}
+
+
+def columns(path, time, nodes, names):
+    table = []
+    for name in names:
+        table += [time, nodes[name]]
+    np.savetxt(path, np.column_stack(table), fmt="%.9e")
+
+
+def tank_nodes(time, amplitude, freq=F0, vcore=1.2, start=0.0, noise_v=1e-3):
+    """Tank and output nodes: a tone of amplitude from start, plus noise."""
+    on = amplitude * (time >= start)
+    phase = 2 * np.pi * freq * time
+    noise = noise_v * RNG.standard_normal(time.size)
+    return {
+        "vcore": np.full_like(time, vcore),
+        "tp": vcore + on * np.sin(phase) + noise,
+        "tn": vcore - on * np.sin(phase) - noise,
+        "outp": vcore - 0.15 + on * np.sin(phase) + noise,
+        "outn": vcore - 0.15 - on * np.sin(phase) - noise,
+    }
+
+
+def write_top(folder, amplitude, noise_sigma=post.NOISE_SIGMA_A):
+    time = np.concatenate([np.arange(0, 860e-9, 1e-9), np.arange(860e-9, 975e-9, 10e-12)])
+    nodes = {name: np.full_like(time, 0.3) for name in post.TOP_VECTORS}
+    nodes.update(tank_nodes(time, amplitude, start=890e-9))
+    high = lambda rise, fall: np.where((time > rise) & (time < fall), 1.2, 0.0)
+    nodes.update(vin=np.full_like(time, 1.8), vddl=np.full_like(time, 1.2), i_vin=np.full_like(time, -10e-3),
+                 i_vddl=np.full_like(time, -20e-6), bias_en=high(872.7e-9, 955e-9), ready=high(922e-9, 956e-9),
+                 ldo_en=high(700e-9, 965e-9), fault=np.zeros_like(time))
+    window = (time >= 872.0017e-9) & (time < 912.0017e-9)
+    nodes["noise_win"] = np.where(window, noise_sigma * RNG.standard_normal(time.size), 0.0)
+    columns(folder / "top.dat", time, nodes, post.TOP_VECTORS)
+
+
+def test_top_live(tmp_path, capsys):
+    print("top run with a live tank")
+    write_top(tmp_path, 0.35)
+    post.top(tmp_path)
+    figures = printed_figures(capsys.readouterr().out)
+    assert figures["f_out_ghz"] == pytest.approx(F0 / 1e9, rel=1e-4)
+    assert figures["t_ready_ns"] == pytest.approx(49.3, abs=0.05)
+
+
+def test_top_dead_tank_fails(tmp_path):
+    write_top(tmp_path, 0.0)
+    with pytest.raises(measure.MeasurementError):
+        post.top(tmp_path)
+
+
+def test_top_without_start_noise_fails(tmp_path):
+    write_top(tmp_path, 0.35, noise_sigma=0.0)
+    with pytest.raises(measure.MeasurementError):
+        post.top(tmp_path)
+
+
+def write_startup(folder, amplitude):
+    time = np.arange(0, 100e-9, 5e-12)
+    for code in (0, 7):
+        for tune in post.TUNE_ENDS:
+            nodes = tank_nodes(time, amplitude * np.clip((time - 5e-9) / 20e-9, 0, 1))
+            nodes["bias_en"] = np.where(time > 5e-9, 1.2, 0.0)
+            columns(folder / f"startup_{code}_{tune}.dat", time, nodes, ["bias_en", "tp", "tn", "vcore"])
+
+
+def test_startup_live(tmp_path, capsys):
+    print("startup runs, live and dead")
+    write_startup(tmp_path, 0.35)
+    post.startup(tmp_path)
+    assert printed_figures(capsys.readouterr().out)["t_start_ns"] == pytest.approx(18.2, abs=0.5)
+
+
+def test_startup_dead_tank_fails(tmp_path):
+    write_startup(tmp_path, 0.0)
+    with pytest.raises(measure.MeasurementError):
+        post.startup(tmp_path)
+
+
+PUSHED = {"vin_1.62": 0.0, "vin_1.8": 0.2e6, "vin_1.98": 0.6e6, "vcore_1.15": 0.0, "vcore_1.25": 2e6}
+
+
+def write_pushing(folder, amplitude, noise_v=1e-3):
+    time = np.arange(0, 30e-9, 5e-12)
+    for name, shift in PUSHED.items():
+        nodes = tank_nodes(time, amplitude, freq=F0 + shift, noise_v=noise_v)
+        columns(folder / f"pushing_{name}.dat", time, nodes, ["outp", "outn", "vcore", "tp", "tn"])
+
+
+def test_pushing_live(tmp_path, capsys):
+    print("pushing runs, live and dead")
+    write_pushing(tmp_path, 0.35, noise_v=0.0)
+    post.pushing(tmp_path)
+    figures = printed_figures(capsys.readouterr().out)
+    assert figures["push_mhz"] == pytest.approx(0.6, abs=0.02)
+    assert figures["kpush_mhz_per_v"] == pytest.approx(20.0, abs=0.2)
+
+
+def test_pushing_dead_tank_fails(tmp_path):
+    write_pushing(tmp_path, 0.0)
+    with pytest.raises(measure.MeasurementError):
+        post.pushing(tmp_path)
+
+
+def test_tuning_dead_tank_fails(tmp_path):
+    print("tuning with every code dead")
+    write_run(tmp_path / "dead.dat", 0.0, 0.0)
+    names = [f"tuning_{code}_{tune}.dat" for code in post.CODES for tune in post.TUNE_ENDS]
+    for name in names + ["tuning_cold_0.dat", "tuning_cold_7.dat"]:
+        (tmp_path / name).symlink_to(tmp_path / "dead.dat")
+    with pytest.raises(measure.MeasurementError):
+        post.tuning(tmp_path)
+
+
+def test_tuning_weak_tank_is_dead(tmp_path):
+    write_run(tmp_path / "run.dat", 0.1, 0.1)
+    freq, _, _, _ = post.steady(tmp_path, "run.dat")
+    assert freq is None
