@@ -12,7 +12,7 @@ export TMPDIR := /tmp
 CELLS := furlo_ldo furlo_bias furlo_core furlo_buf
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all deps netlists seq test sim-top signoff clean
+.PHONY: all deps netlists seq test sim-top signoff crossed clean
 
 all: netlists seq
 
@@ -46,6 +46,13 @@ sim-top: deps all
 
 signoff: deps all
 	scripts/heartbeat.sh "signoff run" signoff run signoff/furlo.toml
+
+# Shortest bench of each block at the corners the locked set does not cross
+CROSSED := ss_hot,ff_cold_low,ff_hot_low,ss_bcs,ff_wcs
+
+crossed: deps all
+	@echo "== LDO loop, start-up and tuning at $(CROSSED), outside CI (about 40 minutes on 4 cores)"
+	scripts/heartbeat.sh "crossed corners" signoff sim -j 4 corners/crossed.toml ldo_loop startup tuning --corner $(CROSSED) --out build/crossed
 
 clean:
 	rm -rf build

@@ -79,12 +79,19 @@ N 860 400 860 430 {lab=vss}
 N 660 430 660 480 {lab=vss}
 N 860 430 860 480 {lab=vss}
 T {Line filter} 1000 280 0 0 0.4 0.4 {}
-C {sg13g2_pr/rhigh.sym} 1260 400 0 0 {name=R1 w=0.5e-6 l=370e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-T {1.1 Mohm, 7 kHz with gates} 1275 445 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 400 0 0 {name=M9 l=0.13u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {wake bypass, 20 pF in 30 ns} 1070 440 0 0 0.2 0.2 {}
+T {wake bypass, line settled
+0.7 us after ref_en} 1070 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1260 400 0 0 {name=R1 w=0.5e-6 l=370e-6 model=rhigh body=vss spiceprefix=X b=3 m=1}
+T {4.8 Mohm in four folds,
+0.3 kHz with C1} 1275 445 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1140 560 0 0 {name=M10 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {grounds gates in sleep} 1170 600 0 0 0.2 0.2 {}
+T {grounds line in sleep} 1170 600 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1460 560 0 0 {name=M33 l=0.13u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {half of M9, takes back
+its charge at release} 1490 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1680 530 0 0 {name=C1 model=cap_cmim w=73e-6 l=73e-6 m=12 spiceprefix=X}
+T {96 pF, 0.9 nV at 100 kHz} 1695 575 0 0 0.2 0.2 {}
 N 1060 370 1060 340 {lab=line_raw}
 N 1260 370 1260 340 {lab=line_raw}
 C {lab_pin.sym} 1020 400 0 0 {name=l9 lab=bypass}
@@ -92,70 +99,71 @@ N 1060 400 1160 400 {lab=vss}
 C {lab_pin.sym} 1160 400 0 1 {name=l10 lab=vss}
 N 1060 430 1060 470 {lab=line}
 N 1260 430 1260 470 {lab=line}
-N 1060 470 1400 470 {lab=line}
-C {lab_pin.sym} 1400 470 0 1 {name=l11 lab=line}
+N 1060 470 1800 470 {lab=line}
+C {lab_pin.sym} 1800 470 0 1 {name=l11 lab=line}
 N 1160 470 1160 530 {lab=line}
 C {lab_pin.sym} 1120 560 0 0 {name=l12 lab=ref_en_b}
 N 1160 560 1160 590 {lab=vss}
 N 1160 590 1160 620 {lab=vss}
-C {lab_pin.sym} 1160 620 0 0 {name=l13 lab=vss}
-T {Bypass timer} 100 860 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 1000 0 0 {name=M11 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {timer reset} 170 1015 0 1 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 220 1100 0 1 {name=R2 w=0.5e-6 l=320e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-T {bypass held about 2 us} 250 1104 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 1220 0 0 {name=M12 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {timer discharge} 230 1258 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 400 1110 0 0 {name=C1 model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
-T {2 pF timer} 415 1150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 560 1000 0 0 {name=M13P l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {slow edge, long L} 590 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 1140 0 0 {name=M13N l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {slow edge, long L} 590 1180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 1000 0 0 {name=M14P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {drives the bypass gate} 830 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 1140 0 0 {name=M14N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {drives the bypass gate} 830 1180 0 0 0.2 0.2 {}
-N 160 940 820 940 {lab=vddl}
-C {lab_pin.sym} 160 940 0 0 {name=l14 lab=vddl}
+N 1480 470 1480 530 {lab=line}
+N 1480 590 1480 600 {lab=line}
+N 1480 600 1600 600 {lab=line}
+N 1600 600 1600 470 {lab=line}
+C {lab_pin.sym} 1440 560 0 0 {name=l13 lab=bypass_b}
+N 1480 560 1540 560 {lab=vss}
+C {lab_pin.sym} 1540 560 0 1 {name=l14 lab=vss}
+N 1680 470 1680 500 {lab=line}
+N 1680 560 1680 620 {lab=vss}
+N 1160 620 1680 620 {lab=vss}
+C {lab_pin.sym} 1160 620 0 0 {name=l15 lab=vss}
+T {Bypass control} 100 860 0 0 0.4 0.4 {}
+T {The bypass opens at bias_en. Opening it a few ns later takes back none of
+the kick on the line, because the leg drains move while the oscillation grows,
+8 to 50 ns after bias_en.} 100 1320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 1000 0 0 {name=M11P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {minimum logic} 230 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 1100 0 0 {name=M12P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {minimum logic} 230 1140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 1220 0 0 {name=M11N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {minimum logic} 230 1258 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1220 0 0 {name=M12N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {minimum logic} 430 1258 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 1100 0 0 {name=M13P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {minimum logic} 630 1140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1220 0 0 {name=M13N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {minimum logic} 630 1258 0 0 0.2 0.2 {}
+N 160 940 620 940 {lab=vddl}
+C {lab_pin.sym} 160 940 0 0 {name=l16 lab=vddl}
 N 220 970 220 940 {lab=vddl}
-N 580 970 580 940 {lab=vddl}
-N 820 970 820 940 {lab=vddl}
 N 220 1000 220 970 {lab=vddl}
-N 580 1000 580 970 {lab=vddl}
-N 820 1000 820 970 {lab=vddl}
-C {lab_pin.sym} 180 1000 0 0 {name=l15 lab=ref_en}
-C {lab_pin.sym} 180 1220 0 0 {name=l16 lab=ref_en}
-N 220 1030 220 1050 {lab=timer}
-N 220 1050 220 1070 {lab=timer}
-N 220 1050 520 1050 {lab=timer}
-N 400 1050 400 1080 {lab=timer}
-C {lab_wire.sym} 300 1050 0 0 {name=l17 lab=timer}
-N 540 1000 520 1000 {lab=timer}
-N 520 1000 520 1140 {lab=timer}
-N 520 1140 540 1140 {lab=timer}
-N 220 1130 220 1190 {lab=timer_low}
-C {lab_wire.sym} 220 1178 0 0 {name=l18 lab=timer_low}
-N 580 1030 580 1070 {lab=timer_b}
-N 580 1070 580 1110 {lab=timer_b}
-N 580 1070 760 1070 {lab=timer_b}
-C {lab_wire.sym} 740 1070 0 0 {name=l19 lab=timer_b}
-N 780 1000 760 1000 {lab=timer_b}
-N 760 1000 760 1140 {lab=timer_b}
-N 760 1140 780 1140 {lab=timer_b}
-N 820 1030 820 1070 {lab=bypass}
-N 820 1070 820 1110 {lab=bypass}
-N 820 1070 960 1070 {lab=bypass}
-C {lab_pin.sym} 960 1070 0 1 {name=l20 lab=bypass}
+C {lab_pin.sym} 180 1000 0 0 {name=l17 lab=ref_en_b}
+N 220 1030 220 1070 {lab=nor_mid}
+C {lab_wire.sym} 220 1060 0 0 {name=l18 lab=nor_mid}
+C {lab_pin.sym} 180 1100 0 0 {name=l19 lab=bias_en}
+N 220 1100 330 1100 {lab=vddl}
+N 330 1100 330 940 {lab=vddl}
+N 220 1130 220 1190 {lab=bypass}
+N 220 1160 560 1160 {lab=bypass}
+N 420 1160 420 1190 {lab=bypass}
+C {lab_wire.sym} 500 1160 0 0 {name=l20 lab=bypass}
+C {lab_pin.sym} 180 1220 0 0 {name=l21 lab=ref_en_b}
+C {lab_pin.sym} 380 1220 0 0 {name=l22 lab=bias_en}
+N 620 1070 620 940 {lab=vddl}
+N 620 1100 620 1070 {lab=vddl}
+N 580 1100 560 1100 {lab=bypass}
+N 560 1100 560 1220 {lab=bypass}
+N 560 1220 580 1220 {lab=bypass}
+N 620 1130 620 1190 {lab=bypass_b}
+N 620 1160 760 1160 {lab=bypass_b}
+C {lab_pin.sym} 760 1160 0 1 {name=l23 lab=bypass_b}
 N 220 1220 220 1250 {lab=vss}
-N 580 1140 580 1170 {lab=vss}
-N 820 1140 820 1170 {lab=vss}
+N 420 1220 420 1250 {lab=vss}
+N 620 1220 620 1250 {lab=vss}
 N 220 1250 220 1280 {lab=vss}
-N 400 1140 400 1280 {lab=vss}
-N 580 1170 580 1280 {lab=vss}
-N 820 1170 820 1280 {lab=vss}
-N 160 1280 820 1280 {lab=vss}
-C {lab_pin.sym} 160 1280 0 0 {name=l21 lab=vss}
+N 420 1250 420 1280 {lab=vss}
+N 620 1250 620 1280 {lab=vss}
+N 160 1280 620 1280 {lab=vss}
+C {lab_pin.sym} 160 1280 0 0 {name=l24 lab=vss}
 T {Enables} 1160 860 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1000 0 0 {name=M15P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {minimum logic} 1230 1040 0 0 0.2 0.2 {}
@@ -174,7 +182,7 @@ T {twice the NMOS, even edges} 2170 1040 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2140 1140 0 0 {name=M18N l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {steering gates, 2 pF} 2170 1180 0 0 0.2 0.2 {}
 N 1200 940 2160 940 {lab=vddl}
-C {lab_pin.sym} 1200 940 0 0 {name=l22 lab=vddl}
+C {lab_pin.sym} 1200 940 0 0 {name=l25 lab=vddl}
 N 1220 970 1220 940 {lab=vddl}
 N 1660 970 1660 940 {lab=vddl}
 N 1880 970 1880 940 {lab=vddl}
@@ -187,34 +195,34 @@ N 1180 1000 1160 1000 {lab=ref_en}
 N 1160 1000 1160 1140 {lab=ref_en}
 N 1160 1140 1180 1140 {lab=ref_en}
 N 1160 1070 1100 1070 {lab=ref_en}
-C {lab_pin.sym} 1100 1070 0 0 {name=l23 lab=ref_en}
+C {lab_pin.sym} 1100 1070 0 0 {name=l26 lab=ref_en}
 N 1220 1030 1220 1070 {lab=ref_en_b}
 N 1220 1070 1220 1110 {lab=ref_en_b}
 N 1220 1070 1320 1070 {lab=ref_en_b}
-C {lab_pin.sym} 1320 1070 0 1 {name=l24 lab=ref_en_b}
+C {lab_pin.sym} 1320 1070 0 1 {name=l27 lab=ref_en_b}
 N 1620 1000 1600 1000 {lab=bias_en}
 N 1600 1000 1600 1140 {lab=bias_en}
 N 1600 1140 1620 1140 {lab=bias_en}
 N 1600 1070 1540 1070 {lab=bias_en}
-C {lab_pin.sym} 1540 1070 0 0 {name=l25 lab=bias_en}
+C {lab_pin.sym} 1540 1070 0 0 {name=l28 lab=bias_en}
 N 1660 1030 1660 1070 {lab=steer_x}
 N 1660 1070 1660 1110 {lab=steer_x}
 N 1660 1070 1820 1070 {lab=steer_x}
-C {lab_wire.sym} 1780 1070 0 0 {name=l26 lab=steer_x}
+C {lab_wire.sym} 1780 1070 0 0 {name=l29 lab=steer_x}
 N 1840 1000 1820 1000 {lab=steer_x}
 N 1820 1000 1820 1140 {lab=steer_x}
 N 1820 1140 1840 1140 {lab=steer_x}
 N 1880 1030 1880 1070 {lab=steer}
 N 1880 1070 1880 1110 {lab=steer}
 N 1880 1070 2100 1070 {lab=steer}
-C {lab_wire.sym} 2060 1070 0 0 {name=l27 lab=steer}
+C {lab_wire.sym} 2060 1070 0 0 {name=l30 lab=steer}
 N 2120 1000 2100 1000 {lab=steer}
 N 2100 1000 2100 1140 {lab=steer}
 N 2100 1140 2120 1140 {lab=steer}
 N 2160 1030 2160 1070 {lab=steer_b}
 N 2160 1070 2160 1110 {lab=steer_b}
 N 2160 1070 2260 1070 {lab=steer_b}
-C {lab_pin.sym} 2260 1070 0 1 {name=l28 lab=steer_b}
+C {lab_pin.sym} 2260 1070 0 1 {name=l31 lab=steer_b}
 N 1220 1140 1220 1170 {lab=vss}
 N 1660 1140 1660 1170 {lab=vss}
 N 1880 1140 1880 1170 {lab=vss}
@@ -224,7 +232,7 @@ N 1660 1170 1660 1280 {lab=vss}
 N 1880 1170 1880 1280 {lab=vss}
 N 2160 1170 2160 1280 {lab=vss}
 N 1200 1280 2160 1280 {lab=vss}
-C {lab_pin.sym} 1200 1280 0 0 {name=l29 lab=vss}
+C {lab_pin.sym} 1200 1280 0 0 {name=l32 lab=vss}
 T {Dummy base bias} 2500 860 0 0 0.4 0.4 {}
 C {sg13g2_pr/rppd.sym} 2700 1030 0 0 {name=R3 w=1e-6 l=4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 T {ratio 0.976, as the buffer} 2670 1010 0 1 0.2 0.2 {}
@@ -233,21 +241,21 @@ T {28 uA divider} 2715 1195 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2580 1150 0 0 {name=C2 model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
 T {1.3 pF tap decoupling} 2570 1130 0 1 0.2 0.2 {}
 N 2700 1000 2700 970 {lab=vcore}
-C {lab_pin.sym} 2700 970 0 0 {name=l30 lab=vcore}
+C {lab_pin.sym} 2700 970 0 0 {name=l33 lab=vcore}
 N 2700 1060 2700 1120 {lab=dummy_bias}
 N 2580 1090 2700 1090 {lab=dummy_bias}
 N 2580 1090 2580 1120 {lab=dummy_bias}
 N 2580 1090 2520 1090 {lab=dummy_bias}
-C {lab_pin.sym} 2520 1090 0 0 {name=l31 lab=dummy_bias}
+C {lab_pin.sym} 2520 1090 0 0 {name=l34 lab=dummy_bias}
 N 2580 1180 2580 1220 {lab=vss}
 N 2700 1180 2700 1220 {lab=vss}
 N 2540 1220 2700 1220 {lab=vss}
-C {lab_pin.sym} 2540 1220 0 0 {name=l32 lab=vss}
+C {lab_pin.sym} 2540 1220 0 0 {name=l35 lab=vss}
 T {Steered legs} 40 1420 0 0 0.4 0.4 {}
 N 340 1500 2000 1500 {lab=vcore}
-C {lab_pin.sym} 340 1500 0 0 {name=l33 lab=vcore}
+C {lab_pin.sym} 340 1500 0 0 {name=l36 lab=vcore}
 N 40 1950 2220 1950 {lab=line}
-C {lab_pin.sym} 40 1950 0 0 {name=l34 lab=line}
+C {lab_pin.sym} 40 1950 0 0 {name=l37 lab=line}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 1700 0 0 {name=M20 l=0.13u w=140u ng=14 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {25 mV at 2 mA, ss} 130 1740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 1700 0 1 {name=M21 l=0.13u w=140u ng=14 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -257,26 +265,26 @@ T {2 mA, weak inversion} 260 1890 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 360 1580 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=2}
 T {dummy emitter like the load} 390 1615 0 0 0.2 0.2 {}
 N 120 1670 120 1540 {lab=tail_p}
-C {lab_pin.sym} 120 1540 0 0 {name=l35 lab=tail_p}
-C {lab_pin.sym} 80 1700 0 0 {name=l36 lab=steer}
-C {lab_pin.sym} 420 1700 0 1 {name=l37 lab=steer_b}
+C {lab_pin.sym} 120 1540 0 0 {name=l38 lab=tail_p}
+C {lab_pin.sym} 80 1700 0 0 {name=l39 lab=steer}
+C {lab_pin.sym} 420 1700 0 1 {name=l40 lab=steer_b}
 N 120 1700 380 1700 {lab=vss}
-C {lab_wire.sym} 250 1700 0 0 {name=l38 lab=vss}
+C {lab_wire.sym} 250 1700 0 0 {name=l41 lab=vss}
 N 120 1730 120 1760 {lab=tail_p_leg}
 N 380 1730 380 1760 {lab=tail_p_leg}
 N 120 1760 380 1760 {lab=tail_p_leg}
 N 250 1760 250 1820 {lab=tail_p_leg}
-C {lab_wire.sym} 250 1800 0 0 {name=l39 lab=tail_p_leg}
+C {lab_wire.sym} 250 1800 0 0 {name=l42 lab=tail_p_leg}
 N 250 1850 250 1880 {lab=vss}
 N 250 1880 250 1910 {lab=vss}
-C {lab_pin.sym} 250 1910 0 0 {name=l40 lab=vss}
+C {lab_pin.sym} 250 1910 0 0 {name=l43 lab=vss}
 N 190 1950 190 1850 {lab=line}
 N 190 1850 210 1850 {lab=line}
 N 380 1610 380 1670 {lab=tail_p_dummy}
-C {lab_wire.sym} 380 1650 0 0 {name=l41 lab=tail_p_dummy}
-C {lab_pin.sym} 340 1580 0 0 {name=l42 lab=dummy_bias}
+C {lab_wire.sym} 380 1650 0 0 {name=l44 lab=tail_p_dummy}
+C {lab_pin.sym} 340 1580 0 0 {name=l45 lab=dummy_bias}
 N 380 1580 460 1580 {lab=vss}
-C {lab_pin.sym} 460 1580 0 1 {name=l43 lab=vss}
+C {lab_pin.sym} 460 1580 0 1 {name=l46 lab=vss}
 N 380 1550 380 1500 {lab=vcore}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 1700 0 0 {name=M23 l=0.13u w=140u ng=14 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {25 mV at 2 mA, ss} 670 1740 0 0 0.2 0.2 {}
@@ -287,26 +295,26 @@ T {2 mA, weak inversion} 800 1890 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 900 1580 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=2}
 T {dummy emitter like the load} 930 1615 0 0 0.2 0.2 {}
 N 660 1670 660 1540 {lab=tail_n}
-C {lab_pin.sym} 660 1540 0 0 {name=l44 lab=tail_n}
-C {lab_pin.sym} 620 1700 0 0 {name=l45 lab=steer}
-C {lab_pin.sym} 960 1700 0 1 {name=l46 lab=steer_b}
+C {lab_pin.sym} 660 1540 0 0 {name=l47 lab=tail_n}
+C {lab_pin.sym} 620 1700 0 0 {name=l48 lab=steer}
+C {lab_pin.sym} 960 1700 0 1 {name=l49 lab=steer_b}
 N 660 1700 920 1700 {lab=vss}
-C {lab_wire.sym} 790 1700 0 0 {name=l47 lab=vss}
+C {lab_wire.sym} 790 1700 0 0 {name=l50 lab=vss}
 N 660 1730 660 1760 {lab=tail_n_leg}
 N 920 1730 920 1760 {lab=tail_n_leg}
 N 660 1760 920 1760 {lab=tail_n_leg}
 N 790 1760 790 1820 {lab=tail_n_leg}
-C {lab_wire.sym} 790 1800 0 0 {name=l48 lab=tail_n_leg}
+C {lab_wire.sym} 790 1800 0 0 {name=l51 lab=tail_n_leg}
 N 790 1850 790 1880 {lab=vss}
 N 790 1880 790 1910 {lab=vss}
-C {lab_pin.sym} 790 1910 0 0 {name=l49 lab=vss}
+C {lab_pin.sym} 790 1910 0 0 {name=l52 lab=vss}
 N 730 1950 730 1850 {lab=line}
 N 730 1850 750 1850 {lab=line}
 N 920 1610 920 1670 {lab=tail_n_dummy}
-C {lab_wire.sym} 920 1650 0 0 {name=l50 lab=tail_n_dummy}
-C {lab_pin.sym} 880 1580 0 0 {name=l51 lab=dummy_bias}
+C {lab_wire.sym} 920 1650 0 0 {name=l53 lab=tail_n_dummy}
+C {lab_pin.sym} 880 1580 0 0 {name=l54 lab=dummy_bias}
 N 920 1580 1000 1580 {lab=vss}
-C {lab_pin.sym} 1000 1580 0 1 {name=l52 lab=vss}
+C {lab_pin.sym} 1000 1580 0 1 {name=l55 lab=vss}
 N 920 1550 920 1500 {lab=vcore}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1180 1700 0 0 {name=M26 l=0.13u w=400u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {25 mV at 6 mA, ss} 1210 1740 0 0 0.2 0.2 {}
@@ -317,26 +325,26 @@ T {6 mA, weak inversion} 1340 1890 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1440 1580 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=8}
 T {dummy emitter like the load} 1470 1615 0 0 0.2 0.2 {}
 N 1200 1670 1200 1540 {lab=tail_buf}
-C {lab_pin.sym} 1200 1540 0 0 {name=l53 lab=tail_buf}
-C {lab_pin.sym} 1160 1700 0 0 {name=l54 lab=steer}
-C {lab_pin.sym} 1500 1700 0 1 {name=l55 lab=steer_b}
+C {lab_pin.sym} 1200 1540 0 0 {name=l56 lab=tail_buf}
+C {lab_pin.sym} 1160 1700 0 0 {name=l57 lab=steer}
+C {lab_pin.sym} 1500 1700 0 1 {name=l58 lab=steer_b}
 N 1200 1700 1460 1700 {lab=vss}
-C {lab_wire.sym} 1330 1700 0 0 {name=l56 lab=vss}
+C {lab_wire.sym} 1330 1700 0 0 {name=l59 lab=vss}
 N 1200 1730 1200 1760 {lab=tail_buf_leg}
 N 1460 1730 1460 1760 {lab=tail_buf_leg}
 N 1200 1760 1460 1760 {lab=tail_buf_leg}
 N 1330 1760 1330 1820 {lab=tail_buf_leg}
-C {lab_wire.sym} 1330 1800 0 0 {name=l57 lab=tail_buf_leg}
+C {lab_wire.sym} 1330 1800 0 0 {name=l60 lab=tail_buf_leg}
 N 1330 1850 1330 1880 {lab=vss}
 N 1330 1880 1330 1910 {lab=vss}
-C {lab_pin.sym} 1330 1910 0 0 {name=l58 lab=vss}
+C {lab_pin.sym} 1330 1910 0 0 {name=l61 lab=vss}
 N 1270 1950 1270 1850 {lab=line}
 N 1270 1850 1290 1850 {lab=line}
 N 1460 1610 1460 1670 {lab=tail_buf_dummy}
-C {lab_wire.sym} 1460 1650 0 0 {name=l59 lab=tail_buf_dummy}
-C {lab_pin.sym} 1420 1580 0 0 {name=l60 lab=dummy_bias}
+C {lab_wire.sym} 1460 1650 0 0 {name=l62 lab=tail_buf_dummy}
+C {lab_pin.sym} 1420 1580 0 0 {name=l63 lab=dummy_bias}
 N 1460 1580 1540 1580 {lab=vss}
-C {lab_pin.sym} 1540 1580 0 1 {name=l61 lab=vss}
+C {lab_pin.sym} 1540 1580 0 1 {name=l64 lab=vss}
 N 1460 1550 1460 1500 {lab=vcore}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1720 1700 0 0 {name=M29 l=0.13u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {small drop at 0.2 mA} 1750 1740 0 0 0.2 0.2 {}
@@ -347,41 +355,41 @@ T {0.2 mA} 1880 1890 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1980 1580 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=1}
 T {dummy emitter like the load} 2010 1615 0 0 0.2 0.2 {}
 N 1740 1670 1740 1540 {lab=ibias_det}
-C {lab_pin.sym} 1740 1540 0 0 {name=l62 lab=ibias_det}
-C {lab_pin.sym} 1700 1700 0 0 {name=l63 lab=steer}
-C {lab_pin.sym} 2040 1700 0 1 {name=l64 lab=steer_b}
+C {lab_pin.sym} 1740 1540 0 0 {name=l65 lab=ibias_det}
+C {lab_pin.sym} 1700 1700 0 0 {name=l66 lab=steer}
+C {lab_pin.sym} 2040 1700 0 1 {name=l67 lab=steer_b}
 N 1740 1700 2000 1700 {lab=vss}
-C {lab_wire.sym} 1870 1700 0 0 {name=l65 lab=vss}
+C {lab_wire.sym} 1870 1700 0 0 {name=l68 lab=vss}
 N 1740 1730 1740 1760 {lab=ibias_det_leg}
 N 2000 1730 2000 1760 {lab=ibias_det_leg}
 N 1740 1760 2000 1760 {lab=ibias_det_leg}
 N 1870 1760 1870 1820 {lab=ibias_det_leg}
-C {lab_wire.sym} 1870 1800 0 0 {name=l66 lab=ibias_det_leg}
+C {lab_wire.sym} 1870 1800 0 0 {name=l69 lab=ibias_det_leg}
 N 1870 1850 1870 1880 {lab=vss}
 N 1870 1880 1870 1910 {lab=vss}
-C {lab_pin.sym} 1870 1910 0 0 {name=l67 lab=vss}
+C {lab_pin.sym} 1870 1910 0 0 {name=l70 lab=vss}
 N 1810 1950 1810 1850 {lab=line}
 N 1810 1850 1830 1850 {lab=line}
 N 2000 1610 2000 1670 {lab=ibias_det_dummy}
-C {lab_wire.sym} 2000 1650 0 0 {name=l68 lab=ibias_det_dummy}
-C {lab_pin.sym} 1960 1580 0 0 {name=l69 lab=dummy_bias}
+C {lab_wire.sym} 2000 1650 0 0 {name=l71 lab=ibias_det_dummy}
+C {lab_pin.sym} 1960 1580 0 0 {name=l72 lab=dummy_bias}
 N 2000 1580 2080 1580 {lab=vss}
-C {lab_pin.sym} 2080 1580 0 1 {name=l70 lab=vss}
+C {lab_pin.sym} 2080 1580 0 1 {name=l73 lab=vss}
 N 2000 1550 2000 1500 {lab=vcore}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2260 1700 0 0 {name=M32 l=0.45u w=16u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {low drop at 0.17 V} 2290 1740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2260 1850 0 0 {name=M31 l=0.5u w=12.8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {40 uA OTA tail} 2290 1890 0 0 0.2 0.2 {}
 N 2280 1670 2280 1540 {lab=ildo}
-C {lab_pin.sym} 2280 1540 0 0 {name=l71 lab=ildo}
-C {lab_pin.sym} 2240 1700 0 0 {name=l72 lab=ref_en}
+C {lab_pin.sym} 2280 1540 0 0 {name=l74 lab=ildo}
+C {lab_pin.sym} 2240 1700 0 0 {name=l75 lab=ref_en}
 N 2280 1700 2380 1700 {lab=vss}
-C {lab_pin.sym} 2380 1700 0 1 {name=l73 lab=vss}
+C {lab_pin.sym} 2380 1700 0 1 {name=l76 lab=vss}
 N 2280 1730 2280 1820 {lab=ildo_leg}
-C {lab_wire.sym} 2280 1790 0 0 {name=l74 lab=ildo_leg}
+C {lab_wire.sym} 2280 1790 0 0 {name=l77 lab=ildo_leg}
 N 2280 1850 2280 1880 {lab=vss}
 N 2280 1880 2280 1910 {lab=vss}
-C {lab_pin.sym} 2280 1910 0 0 {name=l75 lab=vss}
+C {lab_pin.sym} 2280 1910 0 0 {name=l78 lab=vss}
 N 2220 1950 2220 1850 {lab=line}
 N 2220 1850 2240 1850 {lab=line}
 T {Wire load} 40 2030 0 0 0.4 0.4 {}
@@ -406,25 +414,25 @@ T {detector run} 1555 2185 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1720 2150 0 0 {name=C12 model=cparasitic C=10f spiceprefix=X}
 T {run to the LDO} 1735 2185 0 0 0.2 0.2 {}
 N 100 2120 100 2090 {lab=iref}
-C {lab_pin.sym} 100 2090 0 0 {name=l76 lab=iref}
+C {lab_pin.sym} 100 2090 0 0 {name=l79 lab=iref}
 N 280 2120 280 2090 {lab=line_raw}
-C {lab_pin.sym} 280 2090 0 0 {name=l77 lab=line_raw}
+C {lab_pin.sym} 280 2090 0 0 {name=l80 lab=line_raw}
 N 460 2120 460 2090 {lab=line}
-C {lab_pin.sym} 460 2090 0 0 {name=l78 lab=line}
+C {lab_pin.sym} 460 2090 0 0 {name=l81 lab=line}
 N 640 2120 640 2090 {lab=steer}
-C {lab_pin.sym} 640 2090 0 0 {name=l79 lab=steer}
+C {lab_pin.sym} 640 2090 0 0 {name=l82 lab=steer}
 N 820 2120 820 2090 {lab=steer_b}
-C {lab_pin.sym} 820 2090 0 0 {name=l80 lab=steer_b}
+C {lab_pin.sym} 820 2090 0 0 {name=l83 lab=steer_b}
 N 1000 2120 1000 2090 {lab=tail_p}
-C {lab_pin.sym} 1000 2090 0 0 {name=l81 lab=tail_p}
+C {lab_pin.sym} 1000 2090 0 0 {name=l84 lab=tail_p}
 N 1180 2120 1180 2090 {lab=tail_n}
-C {lab_pin.sym} 1180 2090 0 0 {name=l82 lab=tail_n}
+C {lab_pin.sym} 1180 2090 0 0 {name=l85 lab=tail_n}
 N 1360 2120 1360 2090 {lab=tail_buf}
-C {lab_pin.sym} 1360 2090 0 0 {name=l83 lab=tail_buf}
+C {lab_pin.sym} 1360 2090 0 0 {name=l86 lab=tail_buf}
 N 1540 2120 1540 2090 {lab=ibias_det}
-C {lab_pin.sym} 1540 2090 0 0 {name=l84 lab=ibias_det}
+C {lab_pin.sym} 1540 2090 0 0 {name=l87 lab=ibias_det}
 N 1720 2120 1720 2090 {lab=ildo}
-C {lab_pin.sym} 1720 2090 0 0 {name=l85 lab=ildo}
+C {lab_pin.sym} 1720 2090 0 0 {name=l88 lab=ildo}
 N 100 2180 100 2210 {lab=vss}
 N 280 2180 280 2210 {lab=vss}
 N 460 2180 460 2210 {lab=vss}
@@ -436,4 +444,4 @@ N 1360 2180 1360 2210 {lab=vss}
 N 1540 2180 1540 2210 {lab=vss}
 N 1720 2180 1720 2210 {lab=vss}
 N 40 2210 1720 2210 {lab=vss}
-C {lab_pin.sym} 40 2210 0 0 {name=l86 lab=vss}
+C {lab_pin.sym} 40 2210 0 0 {name=l89 lab=vss}

@@ -32,7 +32,9 @@ C {lab_pin.sym} 0 -700 0 0 {name=l2 lab=vss}
 C {lab_pin.sym} 0 -610 0 0 {name=l3 lab=vddl}
 C {lab_pin.sym} 0 -250 0 0 {name=l4 lab=vss}
 C {lab_pin.sym} 0 110 0 0 {name=l5 lab=vss}
-C {lab_pin.sym} 0 170 0 0 {name=l6 lab=vcore}
+C {lab_pin.sym} 0 170 0 1 {name=l6 lab=vcore}
+C {lab_pin.sym} -60 170 0 0 {name=l19 lab=vddl}
+C {lab_pin.sym} -240 -430 0 0 {name=l20 lab=bias_en}
 C {lab_pin.sym} 0 490 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} 240 -880 0 1 {name=l8 lab=rect}
 C {lab_pin.sym} 240 -840 0 1 {name=l9 lab=ref}
@@ -46,6 +48,8 @@ N 0 -590 0 -610 {}
 N 0 -270 0 -250 {}
 N 0 90 0 110 {}
 N 0 190 0 170 {}
+N -60 190 -60 170 {}
+N -240 -430 -160 -430 {}
 N 0 470 0 490 {}
 N 160 -880 240 -880 {}
 N 160 -840 240 -840 {}

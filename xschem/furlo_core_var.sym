@@ -19,9 +19,11 @@ L 4 120 20 160 20 {}
 L 4 120 60 160 60 {}
 L 4 120 100 160 100 {}
 L 4 -160 -20 -120 -20 {}
+L 4 -160 20 -120 20 {}
 B 5 157.5 -62.5 162.5 -57.5 {name=tp dir=inout}
 B 5 157.5 -22.5 162.5 -17.5 {name=tn dir=inout}
 B 5 -162.5 -22.5 -157.5 -17.5 {name=vtune dir=in}
+B 5 -162.5 17.5 -157.5 22.5 {name=bias_en dir=in}
 B 5 157.5 17.5 162.5 22.5 {name=var_p dir=inout}
 B 5 157.5 57.5 162.5 62.5 {name=var_n dir=inout}
 B 5 157.5 97.5 162.5 102.5 {name=var_bias dir=inout}
@@ -38,3 +40,4 @@ T {var_p} 115 12 0 1 0.25 0.25 {}
 T {var_n} 115 52 0 1 0.25 0.25 {}
 T {var_bias} 115 92 0 1 0.25 0.25 {}
 T {vtune} -115 -28 0 0 0.25 0.25 {}
+T {bias_en} -115 12 0 0 0.25 0.25 {}
