@@ -3,9 +3,11 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it
 and who worked concrete cases through it by hand. A second review of the plan
-and the specification added the cases S1 to S3. Each row gives the failing
-case, its severity, the fix, and the bench figure or run that covers it. A row
-whose cover is not built yet says so, and its part stands in the pending list
+and the specification added the cases S1 to S3. The first landing was then
+reviewed at the typical corner (R1 to R8), and the plan revised for those
+findings was reviewed again (P1 to P6). Each row gives the failing case, its
+severity, the fix, and the bench figure or run that covers it. A row whose
+cover is not built yet says so, and its part stands in the pending list
 (``signoff/pending``).
 
 .. list-table::
@@ -132,3 +134,136 @@ whose cover is not built yet says so, and its part stands in the pending list
      - The drawn core gets a configuration of kind analog with DRC, LVS and
        the tuning and phase-noise rows on its fresh extraction.
      - Not built yet. The layout of furlo_core stands in the pending list.
+   * - R1
+     - The bias line kept the 1.1 Mohm filter resistor with only the leg
+       gates behind it, so it carried 14.6 nV/sqrt(Hz) at 100 kHz into both
+       tails at about 1.0 GHz/V. That route alone gave -79.4 dBc/Hz at tt.
+     - serious
+     - The filter is 4.8 Mohm of rhigh with 96 pF of cap_cmim on the line
+       (pole near 290 Hz), so the line carries 0.90 nV/sqrt(Hz) at 100 kHz.
+       This changes the architecture (see A1).
+     - ``pnoise.term_bias_line_dbc``, -103.7 dBc/Hz at tt (pnoise bench on
+       the schematics). Line noise and gain in the note on the bias line
+       filter.
+   * - R2
+     - The base divider followed vcore, so the LDO's 29.8 nV/sqrt(Hz) reached
+       the frequency at 272 MHz/V (-84.9 dBc/Hz at tt).
+     - serious
+     - The base divider is fed from vddl through a PMOS switch that an
+       inverter on vddl turns on only while vcore is up. The divider's own
+       noise gives 0.70 Hz/sqrt(Hz) at the base. The divider has no 10 kHz
+       filter, so vddl's own noise reaches the base at 0.99, and the bench
+       rail must carry 3.75 nV/sqrt(Hz) or less at 100 kHz for this route to
+       stay within budget. A quieter base source is not built. This changes
+       the architecture (see A1).
+     - ``pushing.kpush_mhz_per_v``, ``pnoise.term_ldo_dbc`` and
+       ``pnoise.term_base_node_dbc``, -141.4 and -107.2 dBc/Hz at tt.
+   * - R3
+     - The startup figure passed a core that never oscillated, and the
+       pushing figure counted crossings of a dead tank.
+     - serious
+     - Every figure that times or counts oscillation (top, startup, tuning,
+       pushing, pnoise) first requires a differential tank peak of 300 mV,
+       the top of the detector's trip window, and fails otherwise.
+     - ``tests/test_post.py``: a dead, noise-only tank fails each of the top,
+       startup, pushing and tuning figures.
+   * - R4
+     - The line bypass opened on its own timer after ready, and the
+       frequency then stepped 1.2 to 1.6 MHz for good.
+     - moderate
+     - The timer is gone. The bypass is a NOR of ref_en_b and bias_en, with a
+       half-size dummy switch that takes back its charge, so it opens at
+       bias_en. The line still moves after the release: the legs' gate
+       tunnelling current through the larger resistor puts the settled line
+       1.9 to 7.9 mV below line_raw, and the steering kicks it up 0.6 to
+       1.0 mV, so the frequency walks 2 to 8 MHz over about 0.5 ms after
+       ready against the 0.2 MHz rule. Open, with the ways out in the note
+       on the leg gate current.
+     - Hand runs in the notes on the bias line filter, the release kick and
+       the leg gate current. The printed offset figures are not built yet.
+   * - R5
+     - The leaf schematics were written by a program as a grid of labelled
+       devices with no wires.
+     - serious
+     - Every leaf is drawn in xschem with its devices wired in their
+       topology, and furlo_core is split into the pair, bank, varactor and
+       detector sheets that a layout follows. The writer is retired.
+     - The netlists of the drawn sheets matched the written ones device by
+       device and net by net, and the tank_noise and tuning benches gave the
+       same figures at tt before the design changes.
+   * - R6
+     - On a fresh machine ``make test`` stopped for want of pytest, and
+       ``make sim-top`` printed nothing for over 20 minutes.
+     - moderate
+     - Both commands install the packages of ``requirements.txt`` first, the
+       tests run verbosely, and long simulations print a line each minute
+       with the decks that ngspice is running.
+     - A fresh clone with an empty HOME in the sign-off run of ``.ci/run``.
+   * - R7
+     - The top bench timed ready from a core kicked by the bias_en edge.
+     - moderate
+     - The top bench seeds the core as the startup bench does: a trrandom
+       voltage source drives a behavioural current across the tank, 0.9 uA
+       held 20 ps, from just after the clock edge that raises bias_en, for
+       40 ns. The post checks that the noise is on at bias_en and has its
+       size.
+     - ``top.t_ready_ns`` at every corner.
+   * - R8
+     - The varactor tap filter had no bypass, so at first power-up ready
+       came with the tap about 1 V low and the LO tens of MHz off.
+     - serious
+     - A PMOS holds the tap at vddl while bias_en is low (reset, sleep and
+       every wake) and releases it at bias_en. The base divider has no
+       filter to bypass.
+     - Hand power-up run at tt in the note on the tap bypass (0.007 mV at
+       bias_en, 0.07 mV release step, about 22 kHz). The recorded power-up
+       runs at three corners are not built yet.
+   * - P1
+     - A run awake 3 us after ready could not see a release before bias_en.
+     - serious
+     - Releases are judged quasi-statically, by offset times gain at
+       bias_en.
+     - As R4 and R8.
+   * - P2
+     - A base source that does not follow vcore still reaches the frequency
+       through about 278 MHz/V.
+     - serious
+     - The route is budgeted at the base node whatever feeds it.
+     - ``pnoise.term_base_node_dbc`` (gain 255 MHz/V at tt).
+   * - P3
+     - A buffered base source is a feedback loop with its own stability,
+       start-up and vin rejection.
+     - serious
+     - The chosen base source is a switched resistor divider, so no loop is
+       added.
+     - ``pushing.push_mhz``.
+   * - P4
+     - The sleep current was 0.96 uA at ff_hot against the 0.8 uA design
+       budget.
+     - moderate
+     - The new devices draw only leakage in sleep.
+     - ``sleep.i_pd_ua`` at ff_hot.
+   * - P5
+     - New benches were priced from the plan, not from measured runs.
+     - moderate
+     - The impulses of one corner share one run, and the README gives each
+       bench's run time a corner.
+     - CI wall time printed by ``.ci/run``.
+   * - P6
+     - More line capacitance alone could not settle between ref_en and
+       bias_en, and leg degeneration had too little headroom.
+     - moderate
+     - A 4.8 Mohm resistor with 96 pF and a charge-compensated bypass, as
+       the plan names.
+     - As R1 and R4.
+   * - A1
+     - Architecture change for R1, R2 and R8: the base divider moves from
+       vcore to vddl behind a switch, the line filter grows to 4.8 Mohm and
+       96 pF with its bypass driven from the enables, and the varactor tap
+       gets a bypass.
+     - change
+     - No independent review of this change has been held yet. The runs
+       named here check it against P2, P3, P4 and P6. The vddl noise
+       requirement of R2 and the release drift of R4 remain.
+     - ``pnoise.l100k_dbc``, ``pushing.kpush_mhz_per_v``, ``sleep.i_pd_ua``,
+       ``startup.t_start_ns``.
