@@ -18,7 +18,7 @@ In sleep vcore is discharged to 0 V while vddl stays up. A base held near vddl w
 
 ## Figures
 
-All runs are at tt on the schematic, with the netlists built by `make all` on a copy of the tree. The runs marked as hand runs are ngspice decks that are not kept in the tree.
+Runs are at tt unless a corner is named, on the schematic, with the netlists built by `make all` on a copy of the tree. The runs marked as hand runs are ngspice decks that are not kept in the tree. Every run used the bias block as it was before its line filter moved to 290 Hz, so the bias-line share of the base-node noise below (3.5 nV/sqrt(Hz) at 1 kHz) is that of the older line.
 
 | Figure | vcore-fed divider | Now | Run |
 |---|---|---|---|
@@ -34,20 +34,32 @@ At 100 kHz the base-node noise comes from R1 (1.9 nV/sqrt(Hz)), the channel of M
 
 The gain was taken from furlo_rf fed as the tuning testbench feeds it, at code 4 and 0.6 V tune, with a bench current of -10 uA and then +10 uA into the base node. The base moved from 1.17706 V to 1.18273 V (mean over 15 to 30 ns) and the output frequency from 4.610341 GHz to 4.611941 GHz.
 
+Start-up and tuning were run again on the changed core (both changes of this note and of the tap bypass in place):
+
+| Figure | First landing | Now | Run |
+|---|---|---|---|
+| t_start_ns, tt | 16.1 | 15.67 (13.27 at -10 C) | `signoff sim signoff/furlo.toml startup --corner tt` |
+| t_start_ns, ss_cold | 23.5 | 23.07 (18.28 at -10 C) | `signoff sim signoff/furlo.toml startup --corner ss_cold` |
+| spare_pct, tt | 35.8 (code 4) | 35.0 (code 4) | `signoff sim signoff/furlo.toml tuning --corner tt` |
+| pout_min_dbm, tt | 0.40 | 0.408 | same |
+| vce_peak_v, tt | 0.99 | 0.988 | same |
+
+The spare at code 4 falls by 0.8 points because the higher base moves every code about 1.5 MHz up.
+
 ## Cost: vddl noise reaches the base
 
 vddl reaches the base with a gain of 0.99 at 100 kHz, because the divider has no filter below its 190 MHz corner. The divider's own noise takes 0.70 Hz/sqrt(Hz) of the base-node route's 1.26 Hz/sqrt(Hz) budget, so the route stays within budget only if vddl carries 3.75 nV/sqrt(Hz) or less at 100 kHz. That is a requirement on the bench rail. If vddl cannot meet it, the base needs a filter of 10 kHz or lower, which must then be bypassed while rst_n is low and charged again before bias_en at every wake.
 
 ## Power-up and sleep
 
-A hand power-up run of the LDO and furlo_rf at tt (rails up in 100 ns, rst_n held 2 us, ref_en, ldo_en and bias_en as the sequencer drives them) gave these results:
+Hand power-up runs of the LDO and furlo_rf (rails up in 100 ns, rst_n held 2 us, ref_en, ldo_en and bias_en as the sequencer drives them) gave these results:
 
-| Item | Value |
-|---|---|
-| Base with vddl up and vcore at 0 V | 4.9 mV while vddl rises, under 0.3 mV after |
-| vcore at which M70 turns on | 0.84 V |
-| Largest base-collector forward bias before bias_en | 0.29 V |
-| Base within 1 mV of its final value | 459 ns before bias_en |
+| Item | tt | ss_cold |
+|---|---|---|
+| Base with vddl up and vcore at 0 V | 4.9 mV while vddl rises, under 0.3 mV after | 5.7 mV while vddl rises, under 0.6 mV after |
+| vcore at which M70 turns on | 0.84 V | 0.87 V |
+| Largest base-collector forward bias before bias_en | 0.29 V | 0.19 V |
+| Base within 1 mV of its final value | 459 ns before bias_en | 373 ns before bias_en |
 
 In sleep M71 holds the gate of M70 at vddl. DC runs of the pair and varactor sheets at ff_hot, 70 C, with their sleep voltages give 1.1 nA through M70 and the divider, and 0.37 nA more into the varactor tap (now held at vddl, see the note on the tap bypass). An operating-point run of the whole macro in reset at ff_hot gives 0.9434 uA against 0.9420 uA with the vcore-fed divider.
 

@@ -8,13 +8,13 @@ Without the bypass, at first power-up (rails and en rising together, rst_n held 
 
 | Figure | Value | Run |
 |---|---|---|
-| Tap within 1 mV of vddl after the rails rise | 176 ns after vddl is up (276 ns from the start of the ramp) | power-up run |
-| Tap minus vddl at bias_en | 0.007 mV | power-up run |
+| Tap within 1 mV of vddl after the rails rise | 176 ns after vddl is up (276 ns from the start of the ramp), 247 ns at ss_cold | power-up run |
+| Tap minus vddl at bias_en | 0.007 mV, 0.070 mV at ss_cold | power-up run |
 | Release step at bias_en | +0.071 mV settled, +0.080 mV peak | release run |
 | Tap-to-frequency gain | -283 MHz/V at code 4, 0.6 V tune | two settled transients |
-| Frequency error left at bias_en | about 22 kHz (limit 0.2 MHz) | product of the above |
+| Frequency error left at bias_en | about 22 kHz, about 40 kHz at ss_cold with the tt gain (limit 0.2 MHz) | product of the above |
 
-The power-up run is a hand run of the LDO and furlo_rf at tt: rails up in 100 ns, rst_n held 2 us, ref_en at 2.01 us, ldo_en at 2.17 us and bias_en at 2.81 us. The release run drives the varactor sheet alone with its tank nodes held at 1.2 V and a 0.2 ns bias_en edge. The gain comes from furlo_rf fed as the tuning testbench feeds it, with a bench current of -10 nA and +10 nA into the tap (1.19371 V and 1.20470 V, 4.612699 GHz and 4.609584 GHz).
+The power-up run is a hand run of the LDO and furlo_rf at tt and at ss_cold: rails up in 100 ns, rst_n held 2 us, ref_en at 2.01 us, ldo_en at 2.17 us and bias_en at 2.81 us. The release run drives the varactor sheet alone with its tank nodes held at 1.2 V and a 0.2 ns bias_en edge. The gain comes from furlo_rf fed as the tuning testbench feeds it, with a bench current of -10 nA and +10 nA into the tap (1.19371 V and 1.20470 V, 4.612699 GHz and 4.609584 GHz).
 
 ## Sizing
 
