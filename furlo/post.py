@@ -188,7 +188,56 @@ def pushing(folder):
     print(f"kpush_mhz_per_v = {abs(by_rail[1] - by_rail[0]) / 0.1 / 1e6:.3f}")
 
 
-BENCHES = {"top": top, "tuning": tuning, "startup": startup, "sleep": sleep, "pushing": pushing}
+DETECTOR_VECTORS = ["det", "tp", "tn", "drive", "vcore"]
+
+# Source amplitude above which the staircase counts as driving the tank
+DRIVE_ON_V = 1e-3
+
+# Tank differential peak under which a trip counts as one with no drive
+TRIP_FLOOR_V = 0.01
+
+# Window before the det edge over which the tank peak is taken
+TRIP_WINDOW_S = 3e-9
+
+# Margin by which the fine staircase may trip above the coarse one, since it
+# climbs one fine step past the coarse step that tripped
+TRIP_AGREEMENT = 1.05
+
+
+def trip(data, name):
+    """Time at which det first rises on a staircase and the tank's differential peak just before it.
+
+    The staircase must start with no drive, and det must stay low until the drive comes on.
+    """
+    time, det, drive = data["time"], data["det"], data["drive"]
+    half = 0.5 * float(np.median(data["vcore"]))
+    if abs(drive[0]) > DRIVE_ON_V:
+        raise measure.MeasurementError(f"the {name} staircase does not start with no drive")
+    driven = measure.crossings(time, drive, DRIVE_ON_V, rising=True)
+    t_drive = driven[0] if len(driven) else time[-1]
+    undriven = time <= t_drive
+    if det[undriven].max() >= half:
+        t_high = time[undriven][np.argmax(det[undriven] >= half)]
+        raise measure.MeasurementError(f"det rose with no drive on the {name} staircase, at {t_high * 1e9:.2f} ns")
+    t_det = measure.edge_time(time, det, half, rising=True, start=t_drive)
+    peak = measure.live_amplitude(time, data["tp"] - data["tn"], TRIP_FLOOR_V, t_det - TRIP_WINDOW_S, t_det)
+    return t_det, peak
+
+
+def detector(folder):
+    peaks = {}
+    for name in ("coarse", "fine"):
+        data = measure.read_wrdata(folder / f"detector_{name}.dat", DETECTOR_VECTORS)
+        t_det, peaks[name] = trip(data, name)
+        level = float(np.interp(t_det, data["time"], data["drive"]))
+        print(f"{name} staircase: det rose at {t_det * 1e9:.2f} ns with {level * 1e3:.2f} mV of drive, "
+              f"tank differential peak {peaks[name] * 1e3:.2f} mV")
+    if peaks["fine"] > TRIP_AGREEMENT * peaks["coarse"]:
+        raise measure.MeasurementError("det rose higher on the fine staircase than on the coarse one")
+    print(f"trip_mv = {peaks['fine'] * 1e3:.2f}")
+
+
+BENCHES = {"top": top, "tuning": tuning, "startup": startup, "sleep": sleep, "pushing": pushing, "detector": detector}
 
 
 def main():

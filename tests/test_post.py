@@ -184,3 +184,89 @@ def test_tuning_weak_tank_is_dead(tmp_path):
     write_run(tmp_path / "run.dat", 0.1, 0.1)
     freq, _, _, _ = post.steady(tmp_path, "run.dat")
     assert freq is None
+
+
+# Detector staircases: a tone whose peaks fall on the 10 ps grid, so each
+# step's differential peak is exact
+
+TONE_PERIOD = 200e-12
+COARSE_LEVELS = [0.0, 0.075, 0.100, 0.125, 0.150, 0.175, 0.200]
+FINE_LEVELS = [0.0] + [0.150 + k * 0.025 / 9 for k in range(1, 11)]
+
+
+def write_staircase(path, levels, rise_step, rise_after=7.3e-9, vcore=1.2):
+    """A staircase run whose det rises rise_after into step rise_step, and which stops 1 ns later.
+
+    Every step lasts 20 ns, as in the detector deck.
+    With rise_step None, det stays low to the end of the last step.
+    """
+    starts = 20e-9 * np.arange(len(levels))
+    t_rise = None if rise_step is None else starts[rise_step] + rise_after
+    stop = starts[-1] + 20e-9 if t_rise is None else t_rise + 1e-9
+    time = np.arange(0, stop, 10e-12)
+    peak = np.asarray(levels)[np.searchsorted(starts, time, side="right") - 1]
+    tone = 0.5 * peak * np.sin(2 * np.pi * time / TONE_PERIOD)
+    det = np.zeros_like(time) if t_rise is None else vcore * np.clip((time - t_rise) / 100e-12, 0, 1)
+    nodes = {"det": det, "tp": vcore + tone, "tn": vcore - tone, "drive": 1.2 * peak, "vcore": np.full_like(time, vcore)}
+    columns(path, time, nodes, post.DETECTOR_VECTORS)
+
+
+def test_detector_trip_on_known_step(tmp_path, capsys):
+    print("detector staircases tripping on known steps")
+    write_staircase(tmp_path / "detector_coarse.dat", COARSE_LEVELS, 5)
+    write_staircase(tmp_path / "detector_fine.dat", FINE_LEVELS, 6, rise_after=17.3e-9)
+    post.detector(tmp_path)
+    assert printed_figures(capsys.readouterr().out)["trip_mv"] == pytest.approx(1e3 * FINE_LEVELS[6], abs=0.01)
+
+
+def test_detector_trip_in_first_fine_step(tmp_path, capsys):
+    write_staircase(tmp_path / "detector_coarse.dat", COARSE_LEVELS, 5, rise_after=17.3e-9)
+    write_staircase(tmp_path / "detector_fine.dat", FINE_LEVELS, 1)
+    post.detector(tmp_path)
+    assert printed_figures(capsys.readouterr().out)["trip_mv"] == pytest.approx(1e3 * FINE_LEVELS[1], abs=0.01)
+
+
+def test_detector_trip_with_no_drive_fails(tmp_path):
+    print("detector tripping with no drive")
+    write_staircase(tmp_path / "detector_coarse.dat", COARSE_LEVELS, 0)
+    write_staircase(tmp_path / "detector_fine.dat", FINE_LEVELS, 5)
+    with pytest.raises(measure.MeasurementError, match="no drive on the coarse"):
+        post.detector(tmp_path)
+    write_staircase(tmp_path / "detector_coarse.dat", COARSE_LEVELS, 5)
+    write_staircase(tmp_path / "detector_fine.dat", FINE_LEVELS, 0, rise_after=0.4e-9)
+    with pytest.raises(measure.MeasurementError, match="no drive on the fine"):
+        post.detector(tmp_path)
+
+
+def test_detector_never_tripping_fails(tmp_path):
+    print("detector never tripping, on either staircase")
+    write_staircase(tmp_path / "detector_coarse.dat", COARSE_LEVELS, None)
+    write_staircase(tmp_path / "detector_fine.dat", FINE_LEVELS, 5)
+    with pytest.raises(measure.MeasurementError, match="no rising crossing"):
+        post.detector(tmp_path)
+    write_staircase(tmp_path / "detector_coarse.dat", COARSE_LEVELS, 5)
+    write_staircase(tmp_path / "detector_fine.dat", FINE_LEVELS, None)
+    with pytest.raises(measure.MeasurementError, match="no rising crossing"):
+        post.detector(tmp_path)
+
+
+def test_detector_fine_above_coarse_fails(tmp_path):
+    write_staircase(tmp_path / "detector_coarse.dat", COARSE_LEVELS, 3)
+    write_staircase(tmp_path / "detector_fine.dat", FINE_LEVELS, 9)
+    with pytest.raises(measure.MeasurementError, match="higher on the fine staircase"):
+        post.detector(tmp_path)
+
+
+def test_detector_garbled_or_missing_fails(tmp_path):
+    print("detector runs garbled and missing")
+    write_staircase(tmp_path / "detector_coarse.dat", COARSE_LEVELS, 5)
+    lines = (tmp_path / "detector_coarse.dat").read_text().splitlines()
+    lines[2000] = lines[2000][:40]
+    (tmp_path / "detector_coarse.dat").write_text("\n".join(lines) + "\n")
+    write_staircase(tmp_path / "detector_fine.dat", FINE_LEVELS, 5)
+    with pytest.raises(measure.MeasurementError):
+        post.detector(tmp_path)
+    write_staircase(tmp_path / "detector_coarse.dat", COARSE_LEVELS, 5)
+    (tmp_path / "detector_fine.dat").unlink()
+    with pytest.raises(measure.MeasurementError, match="missing"):
+        post.detector(tmp_path)
