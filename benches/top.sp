@@ -8,13 +8,12 @@ Furlo whole macro from sleep through ready and back to sleep
 * 0.9 uA held 20 ps is the tank's 5.7 pA/sqrt(Hz) at 4.6 GHz (tank_noise
 * bench). bias_en rises 0.7 ns after the clock edge at 872 ns, the same
 * cycle at every corner, so the values start 1.7 ps after that edge, off
-* every source edge and the stop time, and the window closes 40 ns later on
-* one of its own breakpoints. The post checks that the window covers bias_en.
-.param t_noise={872n + 1.7p} t_noise_end={t_noise + 40n}
-vnoise noise 0 dc 0 trrandom(2 20p {t_noise} 0.9u 0)
-rnoise noise 0 1meg
-bwindow noise_win 0 v = v(noise) * u(time - {t_noise}) * u({t_noise_end} - time)
-rwindow noise_win 0 1meg
+* every source edge. The seeded values sit in a PWL source that ends 40 ns
+* later, because a trrandom source goes on breaking the time step every
+* 20 ps after its window closes (31,000 time points from 912 to 1000 ns
+* against 17,600 without it). The post checks that the noise covers bias_en.
+.param t_noise={872n + 1.7p}
+.include start_noise.inc
 bnoise xdut.xrf.tp xdut.xrf.tn i = v(noise_win)
 
 * KLU solves this large netlist faster than the default sparse solver
