@@ -51,8 +51,8 @@ signoff: deps all
 CROSSED := ss_hot,ff_cold_low,ff_hot_low,ss_bcs,ff_wcs
 
 crossed: deps all
-	@echo "== LDO loop, start-up and tuning at $(CROSSED), outside CI (about 40 minutes on 4 cores)"
-	scripts/heartbeat.sh "crossed corners" signoff sim -j 4 corners/crossed.toml ldo_loop startup tuning --corner $(CROSSED) --out build/crossed
+	@echo "== LDO loop, start-up, tuning and the nominal detector at $(CROSSED), outside CI (about 45 minutes on 4 cores)"
+	scripts/heartbeat.sh "crossed corners" signoff sim -j 4 --samples 0 corners/crossed.toml ldo_loop startup tuning detector --corner $(CROSSED) --out build/crossed
 
 clean:
 	rm -rf build

@@ -1,24 +1,48 @@
 Furlo detector trip amplitude against a tank drive staircase
-.param vddl=1.2 fdrive=4.596g
+.param vdd=1.8 vddl=1.2 fdrive=4.596g
 .csparam vddl={vddl}
 
+* Give every node 1 Tohm to ground
+* While ibias_det is off, the rectifier and replica nodes are held only by
+* leakage, and without this the operating point failed at ff_hot sample 3
+* (HBT self-heating at zero current). It draws about 1 pA a node.
+.option rshunt=1e12
+
 * Supplies
-vvcore vcore_src 0 {vddl}
-rvcore vcore_src vcore 0.2
+vvin vin_src 0 {vdd}
+rvin vin_src vin 0.2
 vvddl vddl_src 0 {vddl}
 rvddl vddl_src vddl 0.5
 
-* Enable at 2 ns, which releases the latch and starts the detector clock
-* The sequencer gates det_clk with bias_en, so the first decision comes 5 ns
-* after the edge.
-vbias bias_src 0 pwl(0 0 2n 0 2.2n {vddl})
+* Core rail from the LDO, already up
+* The OTA tail is the bias block's 40 uA ildo leg, which runs from ref_en.
+vrst rst_src 0 {vddl}
+rrst rst_src rst_n 50
+vldo ldo_src 0 {vddl}
+rldo ldo_src ldo_en 50
+iildo ildo 0 40u
+rildo ildo 0 1meg
+xldo vin vddl 0 vcore vcore ldo_en rst_n ildo furlo_ldo
+xwildo ildo 0 cparasitic C=10f
+
+* Core and buffer legs, 10 mA that the bias block draws from vcore through
+* their dummies or the blocks from ref_en on, so the LDO runs at the macro's load
+rlegs vcore 0 120
+
+* Enable at 2.5 ns, which releases the latch
+* The sequencer holds det_clk high while bias_en is low. bias_en rises just
+* after a rising clock edge, so det_clk first falls at the next falling edge,
+* 4.8 to 4.9 ns after bias_en in the kit's cells. The bench allows 4.5 ns.
+vbias bias_src 0 pwl(0 0 2.5n 0 2.7n {vddl})
 rbias bias_src bias_en 50
-vdetclk detclk_src 0 pulse(0 {vddl} 2n 200p 200p 4.8n 10n)
+vdetclk detclk_src 0 pulse({vddl} 0 7n 200p 200p 4.8n 10n)
 rdetclk detclk_src det_clk 50
 
-* Detector bias, steered onto ibias_det by the enable as the bias leg does
-iibias ibias_det 0 pwl(0 0 2n 0 2.2n 0.2m)
+* Detector bias, steered by the enable from its dummy on vcore onto ibias_det
+* as the bias leg does, so the LDO sees no load step
+iibias ibias_det 0 pwl(0 0 2.5n 0 2.7n 0.2m)
 ribias ibias_det 0 1meg
+idummy vcore 0 pwl(0 0.2m 2.5n 0.2m 2.7n 0)
 
 * Code 4 and 0.6 V tune
 vcode2 code2_src 0 {vddl}
@@ -44,10 +68,9 @@ cseq det 0 6f
 
 * Drive staircases, in steps of the source amplitude
 * Every step lasts 20 ns with a 1 ns ramp, and its two decisions fall 7 and
-* 17 ns after it starts. Both staircases hold no drive in step 0, because the
-* comparator's decision from before the enable can set the latch at the edge,
-* and with drive on that would pass for a trip. The coarse staircase skips
-* its first two steps.
+* 17 ns after it starts. Both staircases hold no drive in step 0, so a latch
+* set at the enable edge or by the first decisions fails the run instead of
+* passing for a trip. The coarse staircase skips its first two steps.
 vbase base 0 0
 vbase_on base_on 0 pwl(0 0 20n 0 21n 1)
 vcoarse coarse 0 0

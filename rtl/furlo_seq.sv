@@ -49,7 +49,13 @@ module furlo_seq (
     assign gate_open = en | sync_first | sync_second | (state != SLEEP);
 
     sg13g2_and2_1 clock_gate (.A(clk), .B(gate_open), .X(gated_clk));
-    sg13g2_and2_1 detector_gate (.A(gated_clk), .B(bias_en), .X(det_clk));
+
+    // Hold the detector clock high while bias_en is low
+    // A high det_clk keeps the comparator in reset, so its outputs are low when
+    // bias_en releases the detector's latch. bias_en rises just after a rising
+    // edge of gated_clk, so the first low phase, and the first decision, comes
+    // after the rest of that high phase.
+    sg13g2_nand2b_1 detector_gate (.A_N(gated_clk), .B(bias_en), .Y(det_clk));
 
     // Synchronise the request
     always_ff @(posedge gated_clk or negedge rst_n) begin

@@ -36,7 +36,7 @@ Every figure below comes from the schematics (no layout is drawn yet), simulated
 | Pushing over vin 1.62 to 1.98 V | 1 MHz or less at tt | 0.07 MHz |  |  | pushing |
 | Core-rail pushing, vtune held | budget 20 MHz/V | 0.19 MHz/V |  |  | pushing |
 
-Both the top bench, which times ready, and the startup bench seed the core with noise sized from the tank's noise density (0.9 uA held 20 ps across the tank, 5.7 pA/sqrt(Hz) at 4.6 GHz) from the bias_en edge, never with a kick. The detector mismatch run is built as a first cut that signoff does not run yet, and the behavioural model and the sequencer's own benches and flow are not built yet.
+Both the top bench, which times ready, and the startup bench seed the core with noise sized from the tank's noise density (0.9 uA held 20 ps across the tank, 5.7 pA/sqrt(Hz) at 4.6 GHz) from the bias_en edge, never with a kick. The detector bench runs its 20 fixed-seed mismatch samples at each corner in the sign-off run. The behavioural model and the sequencer's own benches and flow are not built yet.
 
 The phase-noise estimate at 100 kHz adds these terms, each in dBc/Hz, against the budgets of the plan:
 

@@ -1,6 +1,6 @@
 # Crossed corners
 
-The locked corners put slow transistors with slow passives at the cold, low-supply end and fast with fast at the hot, high-supply end. The crossed corners below pair the ends the other ways. They are defined in `corners/crossed.toml`, which includes the sign-off configuration, and `make crossed` runs the shortest bench of each block at all of them outside CI: ldo_loop for the LDO, startup for the bias, core and LDO together, and tuning for the bank, varactors and buffer. The detector has no bench in the sign-off configuration yet, and the sequencer is logic, so neither is run here.
+The locked corners put slow transistors with slow passives at the cold, low-supply end and fast with fast at the hot, high-supply end. The crossed corners below pair the ends the other ways. They are defined in `corners/crossed.toml`, which includes the sign-off configuration, and `make crossed` runs the shortest bench of each block at all of them outside CI: ldo_loop for the LDO, startup for the bias, core and LDO together, tuning for the bank, varactors and buffer, and detector (its nominal run, with no mismatch samples) for the detector. The sequencer is logic, so it is not run here.
 
 | Corner | MOS | res, cap, hbt | vin | vddl | Temperature |
 |---|---|---|---|---|---|

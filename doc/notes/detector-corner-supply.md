@@ -1,25 +1,25 @@
 # Detector bench at the slow and fast corners
 
 ## Problem
-`signoff sim signoff/furlo.toml detector --corner ss_cold,ff_hot` stops before any simulation with "the deck of bench detector never uses {vdd}, which this row or its corners set". At tt the bench runs and prints trip_mv.
+`signoff sim signoff/furlo.toml detector --corner ss_cold,ff_hot` stopped before any simulation with "the deck of bench detector never uses {vdd}, which this row or its corners set". At tt the bench ran and printed trip_mv.
 
 ## Cause
-The detector testbench feeds furlo_core from vcore and vddl bench sources, as the LDO holds vcore to vddl in the macro. The input supply reaches the detector only through the LDO's line regulation, so the deck has no vin source. The ss_cold and ff_hot corners set vdd to 1.62 and 1.98 V, and the detector_trip row carries no reason saying that its bench has no such supply.
+The detector testbench fed furlo_core from vcore and vddl bench sources, as the LDO holds vcore to vddl in the macro. The input supply reaches the detector only through the LDO's line regulation, so the deck had no vin source. The ss_cold and ff_hot corners set vdd to 1.62 and 1.98 V, and the detector_trip row carries no reason saying that its bench has no such supply.
 
 ## Fix
-Either of these clears it:
-- The detector_trip row gets a reason stating that the detector runs from vcore and vddl and its testbench has no vin supply. The row is locked, so this is a change to the locked limits, although no limit moves.
-- The deck feeds vcore from furlo_ldo on vin, as the startup bench does, with ldo_en high and the OTA tail fed as the bias leg feeds it. Every sample then also simulates the LDO.
+The deck now feeds vcore from furlo_ldo on vin ({vdd}), as the startup bench does, with rst_n and ldo_en high and the OTA tail drawing 40 uA as the bias block's ildo leg does. The LDO is loaded as in the macro: 120 ohm for the core and buffer legs (10 mA), and the detector leg's 0.2 mA, which flows through its dummy until bias_en steers it onto ibias_det. Without these loads, the steering step pulled vcore down by 90 mV over 30 ns at tt. With it, vcore stays within 5 mV of its settled value. A source on vin that feeds nothing would only hide the question, so the deck has none.
 
-A source on vin that feeds nothing would only hide the question, so the deck has none.
+With the LDO in the deck, the operating point failed in ff_hot sample 3 (gmin and source stepping both failed, with HBT self-heating at zero current in the rectifier followers). While ibias_det is off, the rectifier and replica nodes are held only by leakage. The deck now sets rshunt to 1 Tohm, which draws about 1 pA from each node, and the operating point of that sample then converges at the first gmin stepping.
+
+The bench is in the sign-off configuration with its post, so the locked detector_trip row is judged at all three corners with its 20 samples. A run (one sample) took 1.0 to 4.5 minutes with two runs side by side on a shared machine, so the bench's limit is 10 minutes.
 
 ## State
-Open. Until the row or the deck changes, the slow and fast corners have been run by hand, from the same deck under a header written as signoff writes it for that corner, with the kit's mismatch sections and seeds 1 to 20. The tt row was run through signoff.
+Fixed. signoff sim, the nominal run (--samples 0, with the shunt) and 20 fixed-seed samples at each corner, with the sequencer gate that holds det_clk high (see the note on the detector enable race):
 
-| Corner | Run | Nominal (mV) | Mean (mV) | Sigma (mV) | Least (mV) | Greatest (mV) |
-|---|---|---|---|---|---|---|
-| tt | signoff sim, 20 samples | 195.65 | 200.02 | 14.53 | 175.52 | 223.80 |
-| ss_cold | hand, 20 samples | 195.95 | 200.33 | 13.24 | 179.01 | 226.30 |
-| ff_hot | hand, 20 samples | 192.48 | 195.45 | 16.62 | 166.78 | 225.57 |
+| Corner | Nominal (mV) | Mean (mV) | Sigma (mV) | Least (mV) | Greatest (mV) |
+|---|---|---|---|---|---|
+| tt | 195.72 | 199.45 | 14.08 | 181.64 | 229.43 |
+| ss_cold | 195.96 | 201.18 | 13.72 | 182.49 | 229.73 |
+| ff_hot | 192.65 | 194.28 | 15.14 | 171.53 | 226.25 |
 
-At tt, 19 of the 20 samples gave a value; sample 13 tripped with no drive at the enable edge (see the note on the detector enable race).
+The tt and ss_cold samples were run before the shunt was added, and the ff_hot samples after it. Run without the shunt, the 19 ff_hot samples that converged gave trips 0.02 to 0.05 mV lower than with it, so the shunt does not move the figure. Every sample gave a value, and in none did det rise before the drive came on (det stayed under 0.1 mV). Sample 3 is the highest at every corner. The row's window is 100 to 300 mV, and the sigma budget of 20 mV is met at each corner.
