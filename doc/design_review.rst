@@ -64,7 +64,11 @@ cover is not built yet says so, and its part stands in the pending list
      - The SR latch is held reset while bias_en is low, two decisions are
        blanked, and ready needs two decisions high.
      - ``top`` starts from a converged operating point with the latch held.
-       The detector staircase bench is not built yet.
+       ``detector.trip_mv`` with its 20 fixed-seed samples at every corner
+       starts each staircase with no drive and fails a run whose det rises
+       before the drive. It found the latch set at the enable edge by the
+       comparator's held decision, mended by holding det_clk high while
+       bias_en is low (note on the detector enable race).
    * - DR6
      - The 10 kHz reference filter was unsettled at power-up, and the LDO
        started with its amplifier saturated, pushing vcore toward 1.9 V.
