@@ -5,6 +5,7 @@ KIT := $(PDK_ROOT)/ihp-sg13g2
 STDCELL_LIB := $(KIT)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 STDCELL_SPICE := $(KIT)/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 export PDK_ROOT
 export PDK := ihp-sg13g2
 export TMPDIR := /tmp
@@ -12,9 +13,9 @@ export TMPDIR := /tmp
 CELLS := furlo_ldo furlo_bias furlo_core furlo_buf
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all deps netlists seq test sim-top signoff crossed clean
+.PHONY: all deps netlists seq layout test sim-top signoff crossed clean
 
-all: netlists seq
+all: netlists seq layout
 
 netlists: $(NETLISTS)
 
@@ -31,6 +32,16 @@ build/seq/furlo_seq.v: rtl/furlo_seq.sv rtl/synth.ys
 
 build/seq/furlo_seq.spice: build/seq/furlo_seq.v rtl/verilog_to_spice.py
 	$(PYTHON) rtl/verilog_to_spice.py $< $(STDCELL_SPICE) $@
+
+layout: build/layout/furlo_core.gds
+
+# Magic leaves the resistor implant and EXTBlock layers out, so they are added afterwards
+build/layout/furlo_core.gds: layout/furlo_core.tcl layout/mark_resistors.py
+	@echo "== drawing furlo_core with Magic"
+	mkdir -p build/layout
+	rm -f build/layout/furlo_core_magic.gds
+	LAYOUT_OUT=build/layout/furlo_core_magic.gds magic -dnull -noconsole -rcfile $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc layout/furlo_core.tcl < /dev/null > build/layout/magic.log 2>&1
+	$(KLAYOUT_PYTHON) layout/mark_resistors.py build/layout/furlo_core_magic.gds $@
 
 deps:
 	@echo "== installing the Python packages of requirements.txt"

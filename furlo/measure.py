@@ -1,6 +1,7 @@
 """Waveform measurements for the furlo benches."""
 
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -157,3 +158,46 @@ def envelope_time(time, value, freq, fraction, final, start=0.0):
         if cycle.size and 0.5 * (cycle.max() - cycle.min()) >= fraction * final:
             return float(begin + period)
     raise MeasurementError(f"the amplitude never reached {fraction:g} of {final:g}")
+
+
+SPICE_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
+
+
+def spice_number(word):
+    """A SPICE value such as 3.2e-15, 3.2f or 12.5fF, in base units."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*", word.lower())
+    if not match:
+        raise MeasurementError(f"{word!r} is not a SPICE number")
+    return float(match[1]) * SPICE_SCALE.get(match[2], 1.0)
+
+
+def wiring_capacitance(netlist, cell, net):
+    """Total capacitance of the plain capacitors on one net of a subcircuit, in farads.
+
+    Extracted wiring is written as C elements, while devices are X instances,
+    so every C element that touches the net counts, to ground or to another net.
+    """
+    inside = False
+    found = False
+    total = 0.0
+    for line in netlist.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt" and len(words) > 1 and words[1] == cell:
+            inside = found = True
+            if net not in words[2:]:
+                raise MeasurementError(f"{net} is not a port of {cell}")
+            continue
+        if keyword.startswith(".ends"):
+            inside = False
+            continue
+        if inside and keyword.startswith("c"):
+            if len(words) < 4:
+                raise MeasurementError(f"capacitor line too short: {line!r}")
+            if net in words[1:3]:
+                total += spice_number(words[3])
+    if not found:
+        raise MeasurementError(f"no subcircuit {cell} in the netlist")
+    return total

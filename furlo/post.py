@@ -157,6 +157,37 @@ def startup(folder):
     print(f"t_start_ns = {slowest * 1e9:.3f}")
 
 
+def core_spare(folder):
+    best = -np.inf
+    for code in CODES:
+        ends = []
+        for tune in TUNE_ENDS:
+            data = measure.read_wrdata(folder / f"core_spare_{code}_{tune}.dat", ["tp", "tn"])
+            time, tank = data["time"], data["tp"] - data["tn"]
+            ring = measure.frequency(time, tank, *SETTLED)
+            alive = measure.fundamental(time, tank, ring, *SETTLED) >= LIVE_FLOOR_V
+            print(f"code {code} tune {tune} V: " + (f"{ring / 1e9:.4f} GHz" if alive else "no oscillation"))
+            ends.append(ring if alive else None)
+        if None in ends:
+            continue
+        share = spare(*ends)
+        print(f"code {code}: spare {share:.1f} %")
+        best = max(best, share)
+    if best == -np.inf:
+        raise measure.MeasurementError("no code oscillates over its whole fine range")
+    print(f"spare_pct = {best:.2f}")
+
+
+def tank_wiring(folder):
+    """Wiring capacitance on the tank nodes of the extracted core, from $SIGNOFF_NETLIST."""
+    path = Path(os.environ.get("SIGNOFF_NETLIST", ""))
+    if not path.is_file():
+        raise measure.MeasurementError(f"netlist {path} is missing")
+    text = path.read_text()
+    for net in ("tp", "tn"):
+        print(f"{net}_wiring_ff = {measure.wiring_capacitance(text, 'furlo_core', net) * 1e15:.2f}")
+
+
 def sleep(folder):
     data = measure.read_wrdata(folder / "sleep.dat", ["vin", "vddl", "i_vin", "i_vddl", "ready", "ref_en", "en"])
     time = data["time"]
@@ -237,7 +268,8 @@ def detector(folder):
     print(f"trip_mv = {peaks['fine'] * 1e3:.2f}")
 
 
-BENCHES = {"top": top, "tuning": tuning, "startup": startup, "sleep": sleep, "pushing": pushing, "detector": detector}
+BENCHES = {"top": top, "tuning": tuning, "startup": startup, "sleep": sleep, "pushing": pushing, "detector": detector,
+           "core_spare": core_spare, "tank_wiring": tank_wiring}
 
 
 def main():

@@ -145,3 +145,44 @@ def test_live_amplitude_of_noise_fails():
     time = np.linspace(0, 10e-9, 10001)
     with pytest.raises(measure.MeasurementError):
         measure.live_amplitude(time, 1e-3 * rng.standard_normal(time.size), 0.3)
+
+
+NETLIST = """* core
+.subckt furlo_core vss tp tn
+X0 tp a vss cap_cmim l=9u w=9u
+Cw0 tp vss 40f
+Cw1 tn tp 1.5e-14
+Cw2 vss tn 20fF
+Cw3 a vss 1p
+.ends
+.subckt other tp vss
+C1 tp vss 1n
+.ends
+"""
+
+
+def test_spice_numbers():
+    print("SPICE values with and without suffixes")
+    assert measure.spice_number("3.2e-15") == pytest.approx(3.2e-15)
+    assert measure.spice_number("12.5fF") == pytest.approx(12.5e-15)
+    assert measure.spice_number("2meg") == pytest.approx(2e6)
+    assert measure.spice_number("4m") == pytest.approx(4e-3)
+    with pytest.raises(measure.MeasurementError):
+        measure.spice_number("ten")
+
+
+def test_wiring_capacitance_sums_both_ends():
+    print("wiring capacitance of tp and tn, whichever end of the capacitor they are on")
+    assert measure.wiring_capacitance(NETLIST, "furlo_core", "tp") == pytest.approx(55e-15)
+    assert measure.wiring_capacitance(NETLIST, "furlo_core", "tn") == pytest.approx(35e-15)
+
+
+def test_wiring_capacitance_needs_the_cell_and_net():
+    with pytest.raises(measure.MeasurementError):
+        measure.wiring_capacitance(NETLIST, "furlo_top", "tp")
+    with pytest.raises(measure.MeasurementError):
+        measure.wiring_capacitance(NETLIST, "furlo_core", "ct")
+    with pytest.raises(measure.MeasurementError):
+        measure.wiring_capacitance(NETLIST.replace("Cw0 tp vss 40f", "Cw0 tp vss"), "furlo_core", "tp")
+    with pytest.raises(measure.MeasurementError):
+        measure.wiring_capacitance(NETLIST.replace("40f", "forty"), "furlo_core", "tp")

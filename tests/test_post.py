@@ -270,3 +270,54 @@ def test_detector_garbled_or_missing_fails(tmp_path):
     (tmp_path / "detector_fine.dat").unlink()
     with pytest.raises(measure.MeasurementError, match="missing"):
         post.detector(tmp_path)
+
+
+def write_tank(path, freq, amplitude):
+    time = np.linspace(0, 30e-9, 30001)
+    tone = amplitude * np.sin(2 * np.pi * freq * time)
+    np.savetxt(path, np.column_stack([time, 1.2 + tone, time, 1.2 - tone]))
+
+
+def write_core_runs(folder, ends, dead=()):
+    for code in post.CODES:
+        low, high = ends.get(code, (5.0e9, 5.2e9))
+        for tune, freq in zip(post.TUNE_ENDS, (low, high)):
+            write_tank(folder / f"core_spare_{code}_{tune}.dat", freq, 0.02 if code in dead else 0.4)
+
+
+def test_core_spare_best_code(tmp_path, capsys):
+    print("core spare picks the best-centred code, tune ends in either order")
+    write_core_runs(tmp_path, {3: (4.50e9, 4.70e9), 4: (4.66e9, 4.46e9)})
+    post.core_spare(tmp_path)
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(figures["spare_pct"]) == pytest.approx(48.0, abs=0.5)
+
+
+def test_core_spare_skips_a_dead_code(tmp_path, capsys):
+    write_core_runs(tmp_path, {3: (4.50e9, 4.70e9), 4: (4.55e9, 4.65e9)}, dead={4})
+    post.core_spare(tmp_path)
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(figures["spare_pct"]) == pytest.approx(48.0, abs=0.5)
+
+
+def test_core_spare_fails_without_oscillation_or_file(tmp_path):
+    write_core_runs(tmp_path, {}, dead=set(post.CODES))
+    with pytest.raises(measure.MeasurementError):
+        post.core_spare(tmp_path)
+    (tmp_path / "core_spare_5_1.0.dat").unlink()
+    with pytest.raises(measure.MeasurementError):
+        post.core_spare(tmp_path)
+
+
+def test_tank_wiring_reads_the_netlist(tmp_path, monkeypatch, capsys):
+    print("tank wiring from the netlist that signoff names")
+    netlist = tmp_path / "core.spice"
+    netlist.write_text(".subckt furlo_core vss tp tn\nCw0 tp vss 40f\nCw1 tn tp 15f\nCw2 tn vss 5f\n.ends\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    post.tank_wiring(tmp_path)
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(figures["tp_wiring_ff"]) == pytest.approx(55.0)
+    assert float(figures["tn_wiring_ff"]) == pytest.approx(20.0)
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "missing.spice"))
+    with pytest.raises(measure.MeasurementError):
+        post.tank_wiring(tmp_path)

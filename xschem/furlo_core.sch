@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {Furlo Colpitts core, bank, varactors and detector} -640 -1320 0 0 0.6 0.6 {}
-T {The tank (tp, tn) runs down the two buses on the right. The cparasitic parts are estimated routing loads.} -640 -1260 0 0 0.3 0.3 {}
+T {The tank (tp, tn) runs down the two buses on the right. Routing loads come from the extracted layout.} -640 -1260 0 0 0.3 0.3 {}
 C {iopin.sym} -600 -1180 0 1 {name=p1 lab=vcore}
 C {iopin.sym} -600 -1140 0 1 {name=p2 lab=vddl}
 C {iopin.sym} -600 -1100 0 1 {name=p3 lab=vss}
@@ -91,24 +91,3 @@ N 640 390 760 390 {}
 N -160 350 -300 350 {}
 N -300 350 -360 350 {}
 
-T {Routing loads} 620 -1080 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 880 -930 0 0 {name=C6 model=cparasitic C=20f spiceprefix=X}
-T {tank routing} 895 -880 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 640 -890 0 0 {name=C7 model=cparasitic C=20f spiceprefix=X}
-T {tank routing} 655 -840 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 880 380 0 0 {name=C8 model=cparasitic C=5f spiceprefix=X}
-T {tail routing} 895 430 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 640 420 0 0 {name=C9 model=cparasitic C=5f spiceprefix=X}
-T {tail routing} 655 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} -300 380 0 0 {name=C10 model=cparasitic C=5f spiceprefix=X}
-T {base routing} -285 430 0 0 0.2 0.2 {}
-C {lab_pin.sym} 880 -880 0 0 {name=l14 lab=vss}
-C {lab_pin.sym} 640 -840 0 0 {name=l15 lab=vss}
-C {lab_pin.sym} 880 430 0 0 {name=l16 lab=vss}
-C {lab_pin.sym} 640 470 0 0 {name=l17 lab=vss}
-C {lab_pin.sym} -300 430 0 0 {name=l18 lab=vss}
-N 880 -900 880 -880 {}
-N 640 -860 640 -840 {}
-N 880 410 880 430 {}
-N 640 450 640 470 {}
-N -300 410 -300 430 {}
