@@ -26,6 +26,16 @@ The LDO figures come from `signoff sim -j 2 corners/crossed.toml ldo_loop` on th
 
 The limits are those of the specification's rows: 45 degrees or more, 50 ns or less, 20% or more, -5 dBm or more and 1.5 V or less. The start-up runs at ff_hot_low, ss_bcs and ff_wcs were stopped unfinished to free the cores for a sign-off run, so they have no figure yet.
 
+The detector figures come from `signoff sim -j 2 --samples 0 corners/crossed.toml detector` on the schematics of commit 64fb846 (the detector clock held high while bias_en is low, the bench fed from the LDO on vin), before the core was drawn. The row's window is 100 to 300 mV.
+
+| Corner | Detector trip, nominal |
+|---|---|
+| ss_hot | 223.2 mV |
+| ff_cold_low | 162.0 mV |
+| ff_hot_low | 187.7 mV |
+| ss_bcs | 167.6 mV |
+| ff_wcs | 226.0 mV |
+
 ## Failures
 
 The fine-tune spare misses at ss_bcs. Slow transistors with the smallest capacitors, at -10 C, put every code above the corners that the bank was centred for: code 7, the lowest, covers 4.566 to 4.744 GHz, so 4.596 GHz sits only 16.9% of the range from its low end. The bank reaches down far enough at every locked corner (31.8% at ff_hot), but not with the fast capacitors at the cold end, where the HBT and MOS capacitances are smallest too. It is listed in `signoff/pending` as `crossed_ss_bcs_tuning_spare`. A lower centre would mend it at the cost of the slow side (code 2 keeps 48% at ss_hot), or an eighth step at the slow end of the bank.
