@@ -432,7 +432,7 @@ set yc [expr {$yt + 24.0}]
 cap c1 36 [expr {$ax-30}] [expr {$yc+18.6}]
 cap c2 36 [expr {$ax+30}] [expr {$yc+18.6}]
 cap c3 19 $ax [expr {$yc+10.1}]
-cap c4 8.2 $ax [expr {$yc+28.6}]
+cap c4 12 $ax [expr {$yc+28.6}]
 r metal6 [expr {$ax-$spine}] [expr {$yc+13.6}] [expr {$ax-47.0}] [expr {$yc+23.6}]
 r metal6 [expr {$ax+47.0}] [expr {$yc+13.6}] [expr {$ax+$spine}] [expr {$yc+23.6}]
 # Join the c1 and c2 bottoms to the tail bands
@@ -447,8 +447,8 @@ v via5 [expr {$ax+5.6}] [expr {$yt+20.0}] [expr {$ax+7.4}] [expr {$yt+21.0}]
 vstack [expr {$ax+6.0}] [expr {$yt+20.0}] [expr {$ax+7.0}] [expr {$yt+21.0}] 4 5
 r metal4 [expr {$ax+6.0}] [expr {$yt-8.0}] [expr {$ax+7.0}] [expr {$yt+21.0}]
 # Join the c4 top to the c1 top and its bottom to the c2 top
-r metal6 [expr {$ax-13.0}] [expr {$yc+26.6}] [expr {$ax-3.1}] [expr {$yc+30.6}]
-r metal5 [expr {$ax+3.1}] [expr {$yc+26.6}] [expr {$ax+10.0}] [expr {$yc+30.6}]
+r metal6 [expr {$ax-13.0}] [expr {$yc+26.6}] [expr {$ax-5.0}] [expr {$yc+30.6}]
+r metal5 [expr {$ax+5.0}] [expr {$yc+26.6}] [expr {$ax+10.0}] [expr {$yc+30.6}]
 v via5 [expr {$ax+8.0}] [expr {$yc+27.6}] [expr {$ax+9.4}] [expr {$yc+29.6}]
 r metal6 [expr {$ax+7.55}] [expr {$yc+26.6}] [expr {$ax+13.0}] [expr {$yc+30.6}]
 

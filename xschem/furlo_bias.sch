@@ -62,15 +62,26 @@ N 440 430 440 480 {lab=vss}
 N -140 480 860 480 {lab=vss}
 C {lab_pin.sym} -140 480 0 0 {name=l6 lab=vss}
 T {Line driver} 720 280 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 400 0 0 {name=M7 l=0.5u w=65u ng=13 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {200 uA, one det leg} 670 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 640 400 0 0 {name=M7 l=0.45u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {200 uA, thick oxide as the legs,
+one det leg} 670 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 300 0 0 {name=M34 l=0.5u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {holds M7 drain near the leg
+drains, 0.33 to 0.38 V} 680 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 840 400 0 0 {name=M8 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {grounds line in sleep} 870 440 0 0 0.2 0.2 {}
-N 660 230 660 370 {lab=line_raw}
+N 660 230 660 270 {lab=line_raw}
+N 660 330 660 370 {lab=diode_x}
+C {lab_wire.sym} 660 350 0 0 {name=l90 lab=diode_x}
+N 660 300 700 300 {lab=vss}
+C {lab_pin.sym} 700 300 0 1 {name=l91 lab=vss}
+N 620 300 600 300 {lab=line_raw}
 N 620 400 600 400 {lab=line_raw}
-N 600 400 600 340 {lab=line_raw}
-N 600 340 660 340 {lab=line_raw}
-N 660 340 1260 340 {lab=line_raw}
+N 600 400 600 250 {lab=line_raw}
+N 600 250 660 250 {lab=line_raw}
+N 660 250 760 250 {lab=line_raw}
+N 760 250 760 340 {lab=line_raw}
+N 760 340 1260 340 {lab=line_raw}
 C {lab_wire.sym} 780 340 0 0 {name=l7 lab=line_raw}
 N 860 370 860 340 {lab=line_raw}
 C {lab_pin.sym} 820 400 0 0 {name=l8 lab=ref_en_b}
@@ -79,19 +90,28 @@ N 860 400 860 430 {lab=vss}
 N 660 430 660 480 {lab=vss}
 N 860 430 860 480 {lab=vss}
 T {Line filter} 1000 280 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 400 0 0 {name=M9 l=0.13u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {wake bypass, line settled
-0.7 us after ref_en} 1070 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1260 400 0 0 {name=R1 w=0.5e-6 l=370e-6 model=rhigh body=vss spiceprefix=X b=3 m=1}
-T {4.8 Mohm in four folds,
-0.3 kHz with C1} 1275 445 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1140 560 0 0 {name=M10 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {grounds line in sleep} 1170 600 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1460 560 0 0 {name=M33 l=0.13u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {half of M9, takes back
-its charge at release} 1490 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 400 0 0 {name=M9 l=0.13u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {wake bypass, NMOS half, 40 um
+to drain the kick before release} 1070 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 250 0 0 {name=M35 l=0.13u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {PMOS half: at ss_cold the line
+sits at 0.8 V and M9 alone is off} 1110 200 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1060 220 0 1 {name=l92 lab=line}
+C {lab_pin.sym} 1020 250 0 0 {name=l93 lab=bypass_b}
+N 1060 250 1100 250 {lab=vddl}
+C {lab_pin.sym} 1100 250 0 1 {name=l94 lab=vddl}
+N 1060 280 1060 340 {lab=line_raw}
+C {sg13g2_pr/rhigh.sym} 1260 400 0 0 {name=R1 w=0.5e-6 l=370e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {1.2 Mohm, 1.2 kHz with C1: low enough that
+the bypass switches' pA leave under 0.1 mV} 1275 445 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1140 560 0 0 {name=M10 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {grounds line in sleep, thick
+oxide for pA of leakage awake} 1170 600 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1460 560 0 0 {name=M33 l=0.13u w=14u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {a third of M9, takes back its charge,
+which goes mostly to the line_raw side} 1490 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1680 530 0 0 {name=C1 model=cap_cmim w=73e-6 l=73e-6 m=12 spiceprefix=X}
-T {96 pF, 0.9 nV at 100 kHz} 1695 575 0 0 0.2 0.2 {}
+T {96 pF, 1.7 nV at 100 kHz with R1} 1695 575 0 0 0.2 0.2 {}
 N 1060 370 1060 340 {lab=line_raw}
 N 1260 370 1260 340 {lab=line_raw}
 C {lab_pin.sym} 1020 400 0 0 {name=l9 lab=bypass}
@@ -101,6 +121,15 @@ N 1060 430 1060 470 {lab=line}
 N 1260 430 1260 470 {lab=line}
 N 1060 470 1800 470 {lab=line}
 C {lab_pin.sym} 1800 470 0 1 {name=l11 lab=line}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1760 560 0 0 {name=M36 l=0.13u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {half of M35, takes back
+its charge at release} 1840 600 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1740 560 0 0 {name=l95 lab=bypass}
+N 1780 530 1780 470 {lab=line}
+N 1780 590 1820 590 {lab=line}
+N 1820 590 1820 470 {lab=line}
+N 1820 470 1800 470 {lab=line}
+C {lab_pin.sym} 1780 560 0 1 {name=l96 lab=vddl}
 N 1160 470 1160 530 {lab=line}
 C {lab_pin.sym} 1120 560 0 0 {name=l12 lab=ref_en_b}
 N 1160 560 1160 590 {lab=vss}
@@ -117,9 +146,9 @@ N 1680 560 1680 620 {lab=vss}
 N 1160 620 1680 620 {lab=vss}
 C {lab_pin.sym} 1160 620 0 0 {name=l15 lab=vss}
 T {Bypass control} 100 860 0 0 0.4 0.4 {}
-T {The bypass opens at bias_en. Opening it a few ns later takes back none of
-the kick on the line, because the leg drains move while the oscillation grows,
-8 to 50 ns after bias_en.} 100 1320 0 0 0.2 0.2 {}
+T {The bypass opens on release, 97 to 141 ns after bias_en. The leg drains move
+while the oscillation grows, 8 to 50 ns after bias_en, and the diode takes that
+kick back off the line before the bypass opens.} 100 1320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 1000 0 0 {name=M11P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {minimum logic} 230 1040 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 1100 0 0 {name=M12P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -139,7 +168,7 @@ N 220 1000 220 970 {lab=vddl}
 C {lab_pin.sym} 180 1000 0 0 {name=l17 lab=ref_en_b}
 N 220 1030 220 1070 {lab=nor_mid}
 C {lab_wire.sym} 220 1060 0 0 {name=l18 lab=nor_mid}
-C {lab_pin.sym} 180 1100 0 0 {name=l19 lab=bias_en}
+C {lab_pin.sym} 180 1100 0 0 {name=l19 lab=release}
 N 220 1100 330 1100 {lab=vddl}
 N 330 1100 330 940 {lab=vddl}
 N 220 1130 220 1190 {lab=bypass}
@@ -147,7 +176,7 @@ N 220 1160 560 1160 {lab=bypass}
 N 420 1160 420 1190 {lab=bypass}
 C {lab_wire.sym} 500 1160 0 0 {name=l20 lab=bypass}
 C {lab_pin.sym} 180 1220 0 0 {name=l21 lab=ref_en_b}
-C {lab_pin.sym} 380 1220 0 0 {name=l22 lab=bias_en}
+C {lab_pin.sym} 380 1220 0 0 {name=l22 lab=release}
 N 620 1070 620 940 {lab=vddl}
 N 620 1100 620 1070 {lab=vddl}
 N 580 1100 560 1100 {lab=bypass}
@@ -234,6 +263,51 @@ N 2160 1170 2160 1280 {lab=vss}
 N 1200 1280 2160 1280 {lab=vss}
 C {lab_pin.sym} 1200 1280 0 0 {name=l32 lab=vss}
 T {Dummy base bias} 2500 860 0 0 0.4 0.4 {}
+T {Release delay} 2900 860 0 0 0.4 0.4 {}
+C {lab_pin.sym} 2960 980 0 0 {name=l97 lab=bias_en}
+N 2960 980 2960 1000 {lab=bias_en}
+C {sg13g2_pr/rppd.sym} 2960 1030 0 0 {name=R5 w=0.5e-6 l=60e-6 model=rppd body=vss spiceprefix=X b=3 m=1}
+T {120 kohm in four folds, rppd
+for a steadier delay than rhigh} 2945 1010 0 1 0.2 0.2 {}
+N 2960 1060 2960 1150 {lab=release_rc}
+C {lab_wire.sym} 2960 1120 0 0 {name=l98 lab=release_rc}
+C {sg13g2_pr/cap_cmim.sym} 2960 1180 0 0 {name=C13 model=cap_cmim w=25e-6 l=25e-6 m=1 spiceprefix=X}
+T {0.9 pF, release 97 to 141 ns
+after bias_en} 2945 1170 0 1 0.2 0.2 {}
+N 2960 1210 2960 1260 {lab=vss}
+N 2960 1100 3040 1100 {lab=release_rc}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3060 1040 0 0 {name=M37P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {minimum logic} 3090 1000 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3060 1160 0 0 {name=M37N l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {thick oxide, off in sleep} 3090 1200 0 0 0.2 0.2 {}
+N 3040 1040 3040 1160 {lab=release_rc}
+N 3080 1070 3080 1130 {lab=release_x}
+N 3080 1100 3160 1100 {lab=release_x}
+C {lab_wire.sym} 3120 1100 0 0 {name=l99 lab=release_x}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3180 1040 0 0 {name=M38P l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {thick oxide, off in sleep} 3210 1000 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3180 1160 0 0 {name=M38N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {minimum logic} 3210 1200 0 0 0.2 0.2 {}
+N 3160 1040 3160 1160 {lab=release_x}
+N 3200 1070 3200 1130 {lab=release}
+N 3200 1100 3300 1100 {lab=release}
+C {lab_pin.sym} 3300 1100 0 1 {name=l100 lab=release}
+N 3080 980 3300 980 {lab=vddl}
+C {lab_pin.sym} 3300 980 0 1 {name=l101 lab=vddl}
+N 3080 1010 3080 980 {lab=vddl}
+N 3080 1040 3110 1040 {lab=vddl}
+N 3110 1040 3110 980 {lab=vddl}
+N 3200 1010 3200 980 {lab=vddl}
+N 3200 1040 3230 1040 {lab=vddl}
+N 3230 1040 3230 980 {lab=vddl}
+N 2960 1260 3300 1260 {lab=vss}
+C {lab_pin.sym} 3300 1260 0 1 {name=l102 lab=vss}
+N 3080 1190 3080 1260 {lab=vss}
+N 3080 1160 3110 1160 {lab=vss}
+N 3110 1160 3110 1260 {lab=vss}
+N 3200 1190 3200 1260 {lab=vss}
+N 3200 1160 3230 1160 {lab=vss}
+N 3230 1160 3230 1260 {lab=vss}
 C {sg13g2_pr/rppd.sym} 2700 1030 0 0 {name=R3 w=1e-6 l=4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 T {ratio 0.976, as the buffer} 2670 1010 0 1 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2700 1150 0 0 {name=R4 w=1e-6 l=160e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
@@ -260,12 +334,21 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 100 1700 0 0 {name=M20 l=0.13u w=140u ng=14 m=1 m
 T {25 mV at 2 mA, ss} 130 1740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 1700 0 1 {name=M21 l=0.13u w=140u ng=14 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {as the main switch} 370 1740 0 1 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 230 1850 0 0 {name=M19 l=0.5u w=650u ng=130 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {2 mA, weak inversion} 260 1890 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 230 1850 0 0 {name=M19 l=0.45u w=400u ng=40 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {2 mA, thick oxide: no gate current
+through R1; 5 uA/um, since a wider
+leg loads the emitter with more loss} 260 1890 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 360 1580 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=2}
 T {dummy emitter like the load} 390 1615 0 0 0.2 0.2 {}
 N 120 1670 120 1540 {lab=tail_p}
 C {lab_pin.sym} 120 1540 0 0 {name=l38 lab=tail_p}
+C {sg13g2_pr/cap_cmim.sym} 60 1600 0 0 {name=C14 model=cap_cmim w=10.6e-6 l=10.6e-6 m=1 spiceprefix=X}
+T {0.17 pF: with the leg, the 0.69 pF
+the emitter divider was sized for} 45 1590 0 1 0.2 0.2 {}
+N 60 1570 60 1560 {lab=tail_p}
+N 60 1560 120 1560 {lab=tail_p}
+N 60 1630 60 1650 {lab=vss}
+C {lab_pin.sym} 60 1650 0 0 {name=l103 lab=vss}
 C {lab_pin.sym} 80 1700 0 0 {name=l39 lab=steer}
 C {lab_pin.sym} 420 1700 0 1 {name=l40 lab=steer_b}
 N 120 1700 380 1700 {lab=vss}
@@ -290,12 +373,20 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 640 1700 0 0 {name=M23 l=0.13u w=140u ng=14 m=1 m
 T {25 mV at 2 mA, ss} 670 1740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 940 1700 0 1 {name=M24 l=0.13u w=140u ng=14 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {as the main switch} 910 1740 0 1 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 770 1850 0 0 {name=M22 l=0.5u w=650u ng=130 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {2 mA, weak inversion} 800 1890 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 770 1850 0 0 {name=M22 l=0.45u w=400u ng=40 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {2 mA, thick oxide: no gate current
+through R1; 5 uA/um, since a wider
+leg loads the emitter with more loss} 800 1890 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 900 1580 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=2}
 T {dummy emitter like the load} 930 1615 0 0 0.2 0.2 {}
 N 660 1670 660 1540 {lab=tail_n}
 C {lab_pin.sym} 660 1540 0 0 {name=l47 lab=tail_n}
+C {sg13g2_pr/cap_cmim.sym} 600 1600 0 0 {name=C15 model=cap_cmim w=10.6e-6 l=10.6e-6 m=1 spiceprefix=X}
+T {as C14} 585 1590 0 1 0.2 0.2 {}
+N 600 1570 600 1560 {lab=tail_n}
+N 600 1560 660 1560 {lab=tail_n}
+N 600 1630 600 1650 {lab=vss}
+C {lab_pin.sym} 600 1650 0 0 {name=l104 lab=vss}
 C {lab_pin.sym} 620 1700 0 0 {name=l48 lab=steer}
 C {lab_pin.sym} 960 1700 0 1 {name=l49 lab=steer_b}
 N 660 1700 920 1700 {lab=vss}
@@ -320,8 +411,8 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1180 1700 0 0 {name=M26 l=0.13u w=400u ng=40 m=1 
 T {25 mV at 6 mA, ss} 1210 1740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1480 1700 0 1 {name=M27 l=0.13u w=400u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {as the main switch} 1450 1740 0 1 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1310 1850 0 0 {name=M25 l=0.5u w=1950u ng=390 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {6 mA, weak inversion} 1340 1890 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1310 1850 0 0 {name=M25 l=0.45u w=1200u ng=120 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {6 mA, thick oxide} 1340 1890 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1440 1580 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=8}
 T {dummy emitter like the load} 1470 1615 0 0 0.2 0.2 {}
 N 1200 1670 1200 1540 {lab=tail_buf}
@@ -350,8 +441,8 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1720 1700 0 0 {name=M29 l=0.13u w=20u ng=2 m=1 mo
 T {small drop at 0.2 mA} 1750 1740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2020 1700 0 1 {name=M30 l=0.13u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {as the main switch} 1990 1740 0 1 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1850 1850 0 0 {name=M28 l=0.5u w=65u ng=13 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {0.2 mA} 1880 1890 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1850 1850 0 0 {name=M28 l=0.45u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {0.2 mA, thick oxide} 1880 1890 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1980 1580 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=1}
 T {dummy emitter like the load} 2010 1615 0 0 0.2 0.2 {}
 N 1740 1670 1740 1540 {lab=ibias_det}
@@ -378,8 +469,8 @@ C {lab_pin.sym} 2080 1580 0 1 {name=l73 lab=vss}
 N 2000 1550 2000 1500 {lab=vcore}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2260 1700 0 0 {name=M32 l=0.45u w=16u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {low drop at 0.17 V} 2290 1740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2260 1850 0 0 {name=M31 l=0.5u w=12.8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {40 uA OTA tail} 2290 1890 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2260 1850 0 0 {name=M31 l=0.45u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {40 uA OTA tail, thick oxide} 2290 1890 0 0 0.2 0.2 {}
 N 2280 1670 2280 1540 {lab=ildo}
 C {lab_pin.sym} 2280 1540 0 0 {name=l74 lab=ildo}
 C {lab_pin.sym} 2240 1700 0 0 {name=l75 lab=ref_en}

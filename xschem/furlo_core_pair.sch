@@ -28,8 +28,8 @@ C {sg13g2_pr/cap_cmim.sym} 480 0 0 0 {name=C2 model=cap_cmim w=36e-6 l=36e-6 m=1
 T {1.9 pF, large for start-up gain} 495 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 240 0 0 {name=C3 model=cap_cmim w=19e-6 l=19e-6 m=1 spiceprefix=X}
 T {with the 0.67 pF legs, n near 0.5} 90 225 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 -540 0 0 {name=C4 model=cap_cmim w=8.2e-6 l=8.2e-6 m=1 spiceprefix=X}
-T {centres code 4 at 0.6 V on the extracted core} 90 -555 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 -540 0 0 {name=C4 model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
+T {centres code 4 at 0.6 V} 90 -555 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -20 -260 0 0 {name=M70 l=0.4u w=200u ng=20 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {hv: 1 nA off at ff_hot, 70 ohm on} 20 -210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -160 -330 0 0 {name=M71 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}

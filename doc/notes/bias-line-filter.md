@@ -36,3 +36,7 @@ The noise comes from `.noise` on furlo_rf with the vcore rail held, both enables
 The startup testbench through the sign-off tool at tt, on a copy of the committed tree with this schematic, gives t_start_ns of 12.84 at -10 C and 15.45 at 70 C (13.71 and 16.10 with the first-landing filter). The sleep testbench the same way at ff_hot gives i_pd_ua of 0.9588, against the 0.96 that the design review records for the first landing, so the new logic adds no sleep current and the macro stays over its 0.8 uA design budget by the amount it was before.
 
 The filter meets the 1.4 Hz/sqrt(Hz) budget of the bias-line route with 4 dB to spare. It does not meet the settling rule of R4 in the design review: the offset at bias_en from the settled line is 12 to 47 times the 0.19 mV that 0.2 MHz allows.
+
+## Changes for the release rule
+
+The filter above kept the legs' gate current and the release kick on the line. It has since changed in four ways, each with its own note: the legs and the diode are thick oxide, the bypass is a 40 um transmission gate that opens on a copy of bias_en delayed by 97 to 141 ns, and R1 is one fold of 1.2 Mohm (1.2 kHz with C1), so that the leakage of the bypass switches leaves under 0.1 mV.
