@@ -8,14 +8,18 @@ rvcore vcore_src vcore 0.2
 vvddl vddl_src 0 {vddl}
 rvddl vddl_src vddl 0.5
 
-* Tail legs as the bias block draws them: steering switch on, 2 mA mirrored
-* into each 650 um leg
-itref vcore line 2m
-xmref line line 0 0 sg13_lv_nmos w=650u l=0.5u ng=130 m=1
-xmlegp legp line 0 0 sg13_lv_nmos w=650u l=0.5u ng=130 m=1
-xmlegn legn line 0 0 sg13_lv_nmos w=650u l=0.5u ng=130 m=1
+* Tail legs as the bias block draws them: steering switch on, 0.2 mA into
+* the thick-oxide diode with its drain held near the leg drains, mirrored
+* 1:10 into each 400 um leg, and the 0.17 pF that restores each emitter
+itref vcore line 0.2m
+xmcas line line diode 0 sg13_lv_nmos w=20u l=0.5u ng=2 m=1
+xmref diode line 0 0 sg13_hv_nmos w=40u l=0.45u ng=4 m=1
+xmlegp legp line 0 0 sg13_hv_nmos w=400u l=0.45u ng=40 m=1
+xmlegn legn line 0 0 sg13_hv_nmos w=400u l=0.45u ng=40 m=1
 xmsteerp tail_p vddl legp 0 sg13_lv_nmos w=140u l=0.13u ng=14 m=1
 xmsteern tail_n vddl legn 0 sg13_lv_nmos w=140u l=0.13u ng=14 m=1
+xctailp tail_p 0 cap_cmim w=10.6e-6 l=10.6e-6 m=1
+xctailn tail_n 0 cap_cmim w=10.6e-6 l=10.6e-6 m=1
 
 * Detector biased, clock parked
 iibias ibias_det 0 0.2m

@@ -173,18 +173,23 @@ cover is not built yet says so, and its part stands in the pending list
        startup, pushing and tuning figures.
    * - R4
      - The line bypass opened on its own timer after ready, and the
-       frequency then stepped 1.2 to 1.6 MHz for good.
-     - moderate
-     - The timer is gone. The bypass is a NOR of ref_en_b and bias_en, with a
-       half-size dummy switch that takes back its charge, so it opens at
-       bias_en. The line still moves after the release: the legs' gate
-       tunnelling current through the larger resistor puts the settled line
-       1.9 to 7.9 mV below line_raw, and the steering kicks it up 0.6 to
-       1.0 mV, so the frequency walks 2 to 8 MHz over about 0.5 ms after
-       ready against the 0.2 MHz rule. Open, with the ways out in the note
-       on the leg gate current.
-     - Hand runs in the notes on the bias line filter, the release kick and
-       the leg gate current. The printed offset figures are not built yet.
+       frequency then stepped 1.2 to 1.6 MHz for good. With the 4.8 Mohm
+       filter the legs' gate tunnelling current then left the settled line
+       1.9 to 7.9 mV below line_raw, 2 to 8 MHz of drift over about 0.5 ms.
+     - serious
+     - The legs and the mirror diode are thick oxide (sg13_hv_nmos, no gate
+       tunnelling), with an lv cascode holding the diode drain near the leg
+       drains. The bypass is a 40 um transmission gate with charge-taking
+       dummies, opened on a copy of bias_en delayed 97 to 141 ns so that the
+       diode takes back the steering kick. R1 is 1.2 Mohm, so the bypass
+       switches' leakage leaves under 0.1 mV. 0.17 pF on each tail restores
+       the emitter capacitance of the narrower legs.
+     - A top run at tt in a working copy: 0.065 mV left on the line, 0.125 mV
+       on the tap and -0.050 mV on the base at the release; bias-cell hand
+       runs at the other corners (notes on the leg gate current, the release
+       kick and the switch leakage); ``pnoise.term_bias_line_dbc``. The
+       printed offsets times measured gains are open (pending list): the
+       gain steps of that copy read the frequency while it still drifted.
    * - R5
      - The leaf schematics were written by a program as a grid of labelled
        devices with no wires.
