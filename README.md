@@ -58,7 +58,7 @@ The gains behind the low-frequency terms were measured in the same runs, from th
 | Tune to frequency at 0.6 V (MHz/V) | 292.0 | 360.4 | 220.5 |
 | Core rail to frequency, tune held (MHz/V) | -0.4 | -1.5 | 1.6 |
 
-The core's base divider runs from vddl, so the noise of your vddl rail reaches the base with a gain of 0.99 and no filter. With the divider's own noise, the base-node route stays within its budget only if vddl carries 3.75 nV/sqrt(Hz) or less at 100 kHz. The bias line still walks 2 to 8 MHz over about 0.5 ms after ready, because the legs' gate tunnelling current flows through its 4.8 Mohm filter resistor (see `doc/notes/bias-line-leakage.md`). Both stand open in the design review.
+The core's base divider runs from vddl, so the noise of your vddl rail reaches the base with a gain of 0.99 and no filter. With the divider's own noise, the base-node route stays within its budget only if vddl carries 3.75 nV/sqrt(Hz) or less at 100 kHz. The bias line's legs are thick oxide, so no gate current flows through its filter, and its bypass opens about 100 ns after bias_en, once the diode has taken back the steering kick. The offsets that the filters keep at the release are not yet printed with gains measured in the same run, so that rule of the design review stands open.
 
 ![Wake-up at typical](doc/plots/wake_tt.png)
 
@@ -104,7 +104,7 @@ After en rises, the sequencer raises ref_en for 16 cycles, so the bias line and 
 
 ## Using it
 
-You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, xschem, Yosys (with read_slang built in), Icarus Verilog, Python 3 with pip, and `signoff`, the project's sign-off command. Both commands below install the Python packages of `requirements.txt` (numpy, scipy, pytest and matplotlib) first. Every figure is judged only by `signoff`. Its last line reads SIGNOFF PASS, OPEN, PARTIAL or FAIL, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending` with its reason.
+You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, xschem, Yosys (with read_slang built in), Icarus Verilog, Magic, Netgen, KLayout with its Python module, Python 3 with pip, and `signoff`, the project's sign-off command. Both commands below install the Python packages of `requirements.txt` (numpy, scipy, pytest and matplotlib) first. Every figure is judged only by `signoff`. Its last line reads SIGNOFF PASS, OPEN, PARTIAL or FAIL, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending` with its reason.
 
 Run the whole macro at typical, from sleep through ready and back (about 50 minutes of one core, with a progress line each minute):
 
@@ -114,7 +114,7 @@ Run the tests of the measurement code:
 
     make test
 
-The leaf schematics are drawn in xschem, with each device's size and the reason for it beside the device. furlo_core is drawn as four sheets (the HBT pair and feedback, the coarse bank, the varactors and their bias, and the detector) that the layout will follow. MOS junction areas are left to the kit's models, which compute them from w and ng for a schematic. `make` alone netlists the xschem leaf cells into `build/netlist/` and synthesises the sequencer into `build/seq/furlo_seq.spice`. `make signoff` runs `signoff run signoff/furlo.toml`, which took 87 minutes on 8 cores in the run above, while other simulations shared the machine. `make crossed` runs the crossed corners. `sim/ngsim` runs a deck by hand with the kit's OSDI models.
+The leaf schematics are drawn in xschem, with each device's size and the reason for it beside the device. furlo_core is drawn as four sheets (the HBT pair and feedback, the coarse bank, the varactors and their bias, and the detector), and its layout follows them. `layout/furlo_core.tcl` draws it in Magic with the kit's device generators and the kit's npn13G2 cells, and `signoff/furlo_core.toml` holds it to the kit's KLayout DRC, an LVS match in Netgen and the core's fine-tune spare on its extraction. MOS junction areas are left to the kit's models, which compute them from w and ng for a schematic. `make` alone netlists the xschem leaf cells into `build/netlist/`, synthesises the sequencer into `build/seq/furlo_seq.spice` and draws the core into `build/layout/furlo_core.gds`. `make signoff` runs `signoff run signoff/furlo.toml`, which took 87 minutes on 8 cores in the run above, while other simulations shared the machine. `make crossed` runs the crossed corners. `sim/ngsim` runs a deck by hand with the kit's OSDI models.
 
 Every package named here was served.
 
@@ -123,11 +123,12 @@ Every package named here was served.
 | Folder | Contents |
 |---|---|
 | xschem | Leaf cells and the four sheets of furlo_core as xschem schematics |
+| layout | The Magic script that draws furlo_core, and the step that adds the resistor layers Magic leaves out |
 | spice | The tank inductor model and the top cell `furlo` |
 | rtl | The sequencer and its synthesis script |
 | benches | ngspice decks of the sign-off benches |
 | furlo | Measurement code the benches use |
-| signoff | Sign-off configuration, the locked limits and the open items |
+| signoff | Sign-off configurations of the macro and of the drawn core, the locked limits and the open items |
 | corners | The crossed corners, run outside CI |
 | doc | Design review, crossed-corner results, notes on design failures, and plots with the script that draws them |
 | tests | Tests of the measurement and phase-noise code |
