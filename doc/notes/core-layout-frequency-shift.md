@@ -10,3 +10,6 @@ A first floorplan, with the pull-down resistors at the bottom of the detector bl
 
 ## Fix
 Open. The layout holds no slack of this size, so the tank must be re-centred in the schematic, for instance by shrinking the tp-tn capacitor c4 (12 um a side now) or the bank units, and re-checked on the extracted core at every corner.
+
+## Attempt
+c4 was redrawn at 8.2 um a side in both views, which estimates the removed capacitance from the low frequency (1.31 pF of differential tank against the 1.20 pF that 4.596 GHz needs with the 1 nH coil model, so about 0.1 pF less across the tank). DRC and LVS passed through signoff. Its tuning run on the extraction at tt was stopped unfinished to free the cores for the sign-off run, and c4 went back to 12 um, because the macro's benches still simulate the schematic, where 8.2 um would put code 4 about 4.5% high. The re-centring goes in together with moving those benches onto the extraction.
