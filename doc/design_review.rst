@@ -170,7 +170,11 @@ cover is not built yet says so, and its part stands in the pending list
        pushing, pnoise) first requires a differential tank peak of 300 mV,
        the top of the detector's trip window, and fails otherwise.
      - ``tests/test_post.py``: a dead, noise-only tank fails each of the top,
-       startup, pushing and tuning figures.
+       startup, pushing and tuning figures. The startup figure of a core that
+       never starts is the time it was watched after bias_en (about 95 ns, a
+       lower bound past the row's 50 ns), so the row fails rather than going
+       unmeasured; the planted start-up fault (base switch gate on vcore)
+       relies on that, because signoff counts an unmeasured row as no catch.
    * - R4
      - The line bypass opened on its own timer after ready, and the
        frequency then stepped 1.2 to 1.6 MHz for good. With the 4.8 Mohm

@@ -15,6 +15,9 @@ LOAD_OHM = 100.0
 # Differential tank peak that a live oscillation must reach: the top of the
 # detector's 100 to 300 mV trip window
 LIVE_FLOOR_V = 0.3
+# A core that has not started this long after bias_en is reported as not started
+# by then, which is past the start-up row's 50 ns
+DEAD_WATCH_S = 90e-9
 
 # Start-up noise current of the top deck, rms
 NOISE_SIGMA_A = 0.9e-6
@@ -143,17 +146,31 @@ def tuning(folder):
 
 
 def startup(folder):
-    slowest = -np.inf
+    slowest, dead = -np.inf, False
     for code in (0, 7):
         for tune in TUNE_ENDS:
             data = measure.read_wrdata(folder / f"startup_{code}_{tune}.dat", ["bias_en", "tp", "tn", "vcore"])
             time, differential = data["time"], data["tp"] - data["tn"]
             half = 0.5 * float(np.median(data["vcore"]))
             t_bias = measure.edge_time(time, data["bias_en"], half, rising=True)
-            final = measure.live_amplitude(time, differential, LIVE_FLOOR_V, time[-1] - 10e-9)
+
+            # Bound a case that never starts by the time it was watched
+            # The bound fails the row only if the run is longer than its limit,
+            # so a short run raises instead.
+            try:
+                final = measure.live_amplitude(time, differential, LIVE_FLOOR_V, time[-1] - 10e-9)
+            except measure.MeasurementError as dead_tank:
+                watched = time[-1] - t_bias
+                if watched < DEAD_WATCH_S:
+                    raise
+                print(f"code {code} tune {tune} V: {dead_tank}, not started {watched * 1e9:.1f} ns after bias_en")
+                slowest, dead = max(slowest, watched), True
+                continue
             t_start = measure.envelope_time(time, differential, F0, 0.9, final, start=t_bias) - t_bias
             print(f"code {code} tune {tune} V: {final * 1e3:.0f} mV differential peak, 90 % at {t_start * 1e9:.2f} ns")
             slowest = max(slowest, t_start)
+    if dead:
+        print("a case never started, so t_start_ns is the time it was watched, a lower bound")
     print(f"t_start_ns = {slowest * 1e9:.3f}")
 
 

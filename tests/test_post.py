@@ -139,8 +139,19 @@ def test_startup_live(tmp_path, capsys):
     assert printed_figures(capsys.readouterr().out)["t_start_ns"] == pytest.approx(18.2, abs=0.5)
 
 
-def test_startup_dead_tank_fails(tmp_path):
+def test_startup_dead_tank_fails(tmp_path, capsys):
     write_startup(tmp_path, 0.0)
+    post.startup(tmp_path)
+    printed = capsys.readouterr().out
+    assert "never started" in printed
+    assert printed_figures(printed)["t_start_ns"] == pytest.approx(95.0, abs=0.1)
+
+
+def test_startup_dead_tank_in_a_short_run_raises(tmp_path):
+    write_startup(tmp_path, 0.0)
+    for name in tmp_path.iterdir():
+        lines = name.read_text().splitlines()
+        name.write_text("\n".join(lines[:len(lines) // 2]) + "\n")
     with pytest.raises(measure.MeasurementError):
         post.startup(tmp_path)
 
