@@ -14,27 +14,28 @@ Furlo is a 4.596 GHz local-oscillator hard macro on IHP SG13G2 for the RF chain 
 
 ## Results
 
-Every figure below comes from the schematics (no layout is drawn yet), simulated in ngspice at each corner by the sign-off run of `.ci/run` on a clean clone of commit d21f7b1, which ended SIGNOFF OPEN after 5,289 s. The phase-noise figures are estimates: ngspice has no periodic noise analysis, so the pnoise bench combines impulse-sensitivity transients with `.noise` densities sampled along the cycle. Rows that still stand open are listed in `signoff/pending`.
+Every figure below comes from the schematics, simulated in ngspice at each corner by the sign-off run of `.ci/run` on a clean clone of commit 42e6620, whose spec check ended OPEN after 3,895 s, with 14 of 20 items passed and the other six in the pending list. Its faults check failed: the planted start-up fault killed the core at every corner, but the startup post reported the dead core as unmeasured rather than failed, which signoff counts as no catch. The post was changed afterwards to report the watched time as a lower bound (see `doc/notes/startup-dead-core-unmeasured.md`), and the sign-off run was not repeated. The drawn core is signed off on its own (see Drawn core below), but the macro's benches do not simulate its extraction yet. The sign-off run draws the detector's mismatch samples at tt only, so its ss_cold and ff_hot figures come from `signoff sim signoff/furlo.toml detector --samples 20` at those corners, run before the core's wire-load estimates were removed from its schematic. The phase-noise figures are estimates: ngspice has no periodic noise analysis, so the pnoise bench combines impulse-sensitivity transients with `.noise` densities sampled along the cycle. Rows that still stand open are listed in `signoff/pending`.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| Output frequency, code 4, 0.6 V | 4.527 to 4.665 GHz at tt, 4.2 to 5.0 GHz elsewhere | 4.603 GHz | 4.450 GHz | 4.782 GHz | top |
+| Output frequency, code 4, 0.6 V | 4.527 to 4.665 GHz at tt, 4.2 to 5.0 GHz elsewhere | 4.605 GHz | 4.455 GHz | 4.783 GHz | top |
 | Ready after bias_en, core seeded by tank noise | 100 ns or less | 49.9 ns | 49.9 ns | 49.9 ns | top |
-| Peak Vce through wake and sleep | 1.5 V or less | 1.00 V | 1.03 V | 0.97 V | top |
-| Total power after ready | 30 mW or less at tt | 21.0 mW | 15.4 mW | 27.4 mW | top |
-| vcore, lowest from bias_en to ldo_en low | within 10% of vddl | 1.167 V | 1.116 V | 1.222 V | top |
-| vcore, highest over the run | within 10% of vddl | 1.262 V | 1.207 V | 1.316 V | top |
-| Power-down current, last 1 us of 2 us asleep | 2 uA or less | 0.061 uA | -0.002 uA | 0.951 uA | sleep |
-| Fine-tune spare each side of 4.596 GHz, best code | 20% or more | 37.6% (code 4) | 50.0% (code 2) | 35.4% (code 7) | tuning |
-| Output power into 100 ohm, worst code and tune | -5 dBm or more | -0.52 dBm | -2.69 dBm | 0.74 dBm | tuning |
+| Peak Vce through wake and sleep | 1.5 V or less | 0.99 V | 1.01 V | 0.95 V | top |
+| Total power after ready | 30 mW or less at tt | 20.4 mW | 15.3 mW | 25.3 mW | top |
+| vcore, lowest from bias_en to ldo_en low | within 10% of vddl | 1.175 V | 1.076 V | 1.235 V | top |
+| vcore, highest over the run | within 10% of vddl | 1.258 V | 1.194 V | 1.309 V | top |
+| Power-down current, last 1 us of 2 us asleep | 2 uA or less | 0.11 uA | 0.06 uA | 0.92 uA | sleep |
+| Fine-tune spare each side of 4.596 GHz, best code | 20% or more | 35.4% (code 5) | 41.2% (code 2) | 26.2% (code 7) | tuning |
+| Output power into 100 ohm, worst code and tune | -5 dBm or more | -0.61 dBm | -2.62 dBm | 0.62 dBm | tuning |
 | Peak Vce, every code and tune, and cold at 1.26 V | 1.5 V or less | 0.98 V | 0.98 V | 0.98 V | tuning |
-| Core start-up from tank noise, slowest of codes 0 and 7 at both tune ends, -10 and 70 C | 50 ns or less | 15.4 ns | 23.3 ns | 11.1 ns | startup |
-| LDO phase margin, worst of 8 points | 45 degrees or more | 57.1 | 57.6 | 56.9 | ldo_loop |
-| Phase noise at 100 kHz (estimate) | -88 dBc/Hz or less | -91.1 dBc/Hz | -90.7 dBc/Hz | -91.5 dBc/Hz | pnoise |
-| Phase noise at 1 kHz (estimate, stretch) | -50 dBc/Hz or less | -23.0 dBc/Hz | -26.5 dBc/Hz | -21.6 dBc/Hz | pnoise |
-| Figure of merit at 100 kHz (estimate) |  | -171.4 dB | -172.0 dB | -171.1 dB | pnoise |
-| Pushing over vin 1.62 to 1.98 V | 1 MHz or less at tt | 0.07 MHz |  |  | pushing |
-| Core-rail pushing, vtune held | budget 20 MHz/V | 0.19 MHz/V |  |  | pushing |
+| Core start-up from tank noise, slowest of codes 0 and 7 at both tune ends, -10 and 70 C | 50 ns or less | 16.3 ns | 26.1 ns | 11.5 ns | startup |
+| LDO phase margin, worst of 8 points | 45 degrees or more | 57.9 | 58.0 | 57.6 | ldo_loop |
+| Phase noise at 100 kHz (estimate) | -88 dBc/Hz or less | -91.1 dBc/Hz | -90.7 dBc/Hz | -91.3 dBc/Hz | pnoise |
+| Phase noise at 1 kHz (estimate, stretch) | -50 dBc/Hz or less | -23.1 dBc/Hz | -26.7 dBc/Hz | -22.9 dBc/Hz | pnoise |
+| Figure of merit at 100 kHz (estimate) |  | -171.3 dB | -171.8 dB | -171.0 dB | pnoise |
+| Detector trip, differential tank peak, 20 mismatch samples | 100 to 300 mV | 180 to 229 mV, sigma 14.2 mV | 182 to 230 mV, sigma 13.7 mV (signoff sim) | 172 to 226 mV, sigma 15.1 mV (signoff sim) | detector |
+| Pushing over vin 1.62 to 1.98 V | 1 MHz or less at tt | 0.05 MHz |  |  | pushing |
+| Core-rail pushing, vtune held | budget 20 MHz/V | 1.23 MHz/V |  |  | pushing |
 
 Both the top bench, which times ready, and the startup bench seed the core with noise sized from the tank's noise density (0.9 uA held 20 ps across the tank, 5.7 pA/sqrt(Hz) at 4.6 GHz) from the bias_en edge, never with a kick. The detector bench runs its 20 fixed-seed mismatch samples at each corner in the sign-off run. The behavioural model and the sequencer's own benches and flow are not built yet.
 
@@ -42,21 +43,21 @@ The phase-noise estimate at 100 kHz adds these terms, each in dBc/Hz, against th
 
 | Term at 100 kHz | Budget | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Core devices and tank, by impulse sensitivity | -96 | -94.7 | -94.2 | -95.3 |
-| LDO on vcore through the core-rail gain | -101 | -141.4 | -130.6 | -128.7 |
-| Bias line into both tails | -100 | -103.7 | -108.6 | -101.7 |
-| Tune line (1 kohm source and varactor bias resistors) | -98 | -94.2 | -93.6 | -94.8 |
-| Core base node | -101 | -107.2 | -108.1 | -106.6 |
-| Sum | -92.4 | -91.1 | -90.7 | -91.5 |
+| Core devices and tank, by impulse sensitivity | -96 | -94.6 | -94.1 | -94.9 |
+| LDO on vcore through the core-rail gain | -101 | -131.5 | -133.2 | -123.0 |
+| Bias line into both tails | -100 | -104.3 | -109.9 | -101.9 |
+| Tune line (1 kohm source and varactor bias resistors) | -98 | -94.2 | -93.5 | -94.7 |
+| Core base node | -101 | -110.3 | -110.5 | -110.0 |
+| Sum | -92.4 | -91.1 | -90.7 | -91.3 |
 
 The gains behind the low-frequency terms were measured in the same runs, from the frequency shift of settled transients for a small step:
 
 | Gain | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Bias line to frequency (MHz/V) | 1023.3 | 801.8 | 871.7 |
-| Core base node to frequency (MHz/V) | 254.5 | 219.0 | 282.2 |
-| Tune to frequency at 0.6 V (MHz/V) | 292.0 | 360.4 | 220.5 |
-| Core rail to frequency, tune held (MHz/V) | -0.4 | -1.5 | 1.6 |
+| Bias line to frequency (MHz/V) | 452.2 | 326.3 | 412.8 |
+| Core base node to frequency (MHz/V) | 175.9 | 164.5 | 188.5 |
+| Tune to frequency at 0.6 V (MHz/V) | 294.7 | 365.0 | 221.7 |
+| Core rail to frequency, tune held (MHz/V) | 1.3 | -1.1 | 3.1 |
 
 The core's base divider runs from vddl, so the noise of your vddl rail reaches the base with a gain of 0.99 and no filter. With the divider's own noise, the base-node route stays within its budget only if vddl carries 3.75 nV/sqrt(Hz) or less at 100 kHz. The bias line's legs are thick oxide, so no gate current flows through its filter, and its bypass opens about 100 ns after bias_en, once the diode has taken back the steering kick. The offsets that the filters keep at the release are not yet printed with gains measured in the same run, so that rule of the design review stands open.
 
@@ -64,21 +65,42 @@ The core's base divider runs from vddl, so the noise of your vddl rail reaches t
 
 The plot is drawn by `doc/plots/plot_wake.py` from the typical top run of the same sign-off run.
 
-The longest single simulation of each bench at each corner in that run is below. The eight cores were shared by every bench of the run and by other simulations (load average 10 to 13 for its first hour), so these times are longer than on an idle machine. The top bench costs about 50 minutes of one core, about twice its cost before it was seeded by noise, because every new noise value is a breakpoint.
+The longest single simulation of each bench at each corner in that run is below, with no other simulation on the machine. Eight runs share the eight cores. The top bench's start-up noise ends 40 ns after bias_en, so it no longer sets a breakpoint every 20 ps to the end of the run.
 
 | Bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| top | 72 min | 70 min | 74 min |
-| sleep | 56 min | 56 min | 55 min |
-| tuning | 26 min | 25 min | 27 min |
-| pnoise | 28 min | 27 min | 21 min |
-| startup | 19 min | 15 min | 17 min |
+| top | 46 min | 47 min | 47 min |
+| sleep | 48 min | 48 min | 47 min |
+| tuning | 14 min | 14 min | 15 min |
+| pnoise | 16 min | 17 min | 19 min |
+| startup | 15 min | 13 min | 15 min |
+| detector, one sample | 3 min |  |  |
 | ldo_loop | under 1 min | under 1 min | under 1 min |
-| pushing | 10 min |  |  |
+| pushing | 9 min |  |  |
 
 The crossed corners (slow and hot, fast and cold at low supply, fast and hot at low supply, and passives against transistors) are run outside CI by `make crossed`, and their results, failures included, are in `doc/corners.md`. The fine-tune spare misses there at ss_bcs (16.9%, code 7).
 
 The power-down current at ss_cold is the mean over the last microsecond of sleep, where the leakage is smaller than the charge still flowing back from the capacitors, so it comes out slightly negative.
+
+## Drawn core
+
+furlo_core is drawn in Magic by `layout/furlo_core.tcl`: the HBT pair in a common-centroid row with dummies (A B B A A B B A), the varactors and coarse-bank units mirrored about the differential axis with their switches on it, the tank on TopMetal1 spines, and the detector at the foot of the spines. The tap filter stays in the core. `signoff/furlo_core.toml` signs it off on its own at the three locked corners. In the sign-off run above it gave:
+
+| Check or row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| DRC, the kit's KLayout deck | no violation | passed |  |  |
+| LVS, Netgen against the schematic | match | passed |  |  |
+| Core fine-tune spare on the extraction, best code | 20% or more | 39.3% | -40.8% (open) | 40.5% |
+| Extracted wiring on tp, tn | 200 fF or less | 138.1 fF, 155.7 fF |  |  |
+| Planted layout fault (a missing TopVia1 under c3) | caught by LVS | caught |  |  |
+
+The area is 330 by 590 um (0.121 mm²). The configuration ended SIGNOFF OPEN, with the ss_cold spare in the pending list. The core_spare bench ran for 23 minutes a corner.
+
+![furlo_core layout](doc/plots/furlo_core_layout.png)
+
+The plot is drawn by `doc/plots/plot_core_layout.py` from `build/layout/furlo_core.gds`.
+
+On its extraction every coarse code runs about 4.5% below the schematic, because the routing, the varactor gate nodes and the bank switches' fingers add about 9% to the tank capacitance. The macro's benches therefore still simulate the schematic, and the core is to be re-centred in both views before they move onto the extraction (see `doc/notes/core-layout-frequency-shift.md`).
 
 ## Ports
 
@@ -106,7 +128,7 @@ After en rises, the sequencer raises ref_en for 16 cycles, so the bias line and 
 
 You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, xschem, Yosys (with read_slang built in), Icarus Verilog, Magic, Netgen, KLayout with its Python module, Python 3 with pip, and `signoff`, the project's sign-off command. Both commands below install the Python packages of `requirements.txt` (numpy, scipy, pytest and matplotlib) first. Every figure is judged only by `signoff`. Its last line reads SIGNOFF PASS, OPEN, PARTIAL or FAIL, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending` with its reason.
 
-Run the whole macro at typical, from sleep through ready and back (about 50 minutes of one core, with a progress line each minute):
+Run the whole macro at typical, from sleep through ready and back (about 46 minutes of one core, with a progress line each minute):
 
     make sim-top
 
@@ -114,7 +136,7 @@ Run the tests of the measurement code:
 
     make test
 
-The leaf schematics are drawn in xschem, with each device's size and the reason for it beside the device. furlo_core is drawn as four sheets (the HBT pair and feedback, the coarse bank, the varactors and their bias, and the detector), and its layout follows them. `layout/furlo_core.tcl` draws it in Magic with the kit's device generators and the kit's npn13G2 cells, and `signoff/furlo_core.toml` holds it to the kit's KLayout DRC, an LVS match in Netgen and the core's fine-tune spare on its extraction. MOS junction areas are left to the kit's models, which compute them from w and ng for a schematic. `make` alone netlists the xschem leaf cells into `build/netlist/`, synthesises the sequencer into `build/seq/furlo_seq.spice` and draws the core into `build/layout/furlo_core.gds`. `make signoff` runs `signoff run signoff/furlo.toml`, which took 87 minutes on 8 cores in the run above, while other simulations shared the machine. `make crossed` runs the crossed corners. `sim/ngsim` runs a deck by hand with the kit's OSDI models.
+The leaf schematics are drawn in xschem, with each device's size and the reason for it beside the device. furlo_core is drawn as four sheets (the HBT pair and feedback, the coarse bank, the varactors and their bias, and the detector), and its layout follows them. `layout/furlo_core.tcl` draws it in Magic with the kit's device generators and the kit's npn13G2 cells, and `signoff/furlo_core.toml` holds it to the kit's KLayout DRC, an LVS match in Netgen and the core's fine-tune spare on its extraction. MOS junction areas are left to the kit's models, which compute them from w and ng for a schematic. `make` alone netlists the xschem leaf cells into `build/netlist/`, synthesises the sequencer into `build/seq/furlo_seq.spice` and draws the core into `build/layout/furlo_core.gds`. `make signoff` runs `signoff run signoff/furlo.toml`, whose spec check took 65 minutes on 8 cores in the run above, followed by 9 minutes for the planted fault. `make crossed` runs the crossed corners. `sim/ngsim` runs a deck by hand with the kit's OSDI models.
 
 Every package named here was served.
 
