@@ -14,7 +14,7 @@ Furlo is a 4.596 GHz local-oscillator hard macro on IHP SG13G2 for the RF chain 
 
 ## Results
 
-Every figure below comes from the schematics, simulated in ngspice at each corner by the sign-off run of `.ci/run` on a clean clone of commit 42e6620, whose spec check ended OPEN after 3,895 s, with 14 of 20 items passed and the other six in the pending list. Its faults check failed: the planted start-up fault killed the core at every corner, but the startup post reported the dead core as unmeasured rather than failed, which signoff counts as no catch. The post was changed afterwards to report the watched time as a lower bound (see `doc/notes/startup-dead-core-unmeasured.md`), and the sign-off run was not repeated. The drawn core is signed off on its own (see Drawn core below), but the macro's benches do not simulate its extraction yet. The sign-off run draws the detector's mismatch samples at tt only, so its ss_cold and ff_hot figures come from `signoff sim signoff/furlo.toml detector --samples 20` at those corners, run before the core's wire-load estimates were removed from its schematic. The phase-noise figures are estimates: ngspice has no periodic noise analysis, so the pnoise bench combines impulse-sensitivity transients with `.noise` densities sampled along the cycle. Rows that still stand open are listed in `signoff/pending`.
+Every figure below comes from the schematics, simulated in ngspice at each corner by the sign-off run of `.ci/run` on a clean clone of commit 42e6620, which took 5,903 s in all (over the 60-minute aim), and whose spec check ended OPEN after 3,895 s, with 14 of 20 items passed and the other six in the pending list. Its faults check failed: the planted start-up fault killed the core at every corner, but the startup post reported the dead core as unmeasured rather than failed, which signoff counts as no catch. The post was changed afterwards to report the watched time as a lower bound (see `doc/notes/startup-dead-core-unmeasured.md`), and the sign-off run was not repeated. The drawn core is signed off on its own (see Drawn core below), but the macro's benches do not simulate its extraction yet. The sign-off run draws the detector's mismatch samples at tt only, so its ss_cold and ff_hot figures come from `signoff sim signoff/furlo.toml detector --samples 20` at those corners, run before the core's wire-load estimates were removed from its schematic. The phase-noise figures are estimates: ngspice has no periodic noise analysis, so the pnoise bench combines impulse-sensitivity transients with `.noise` densities sampled along the cycle. Rows that still stand open are listed in `signoff/pending`.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
