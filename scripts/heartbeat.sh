@@ -14,7 +14,10 @@ while kill -0 "$pid" 2> /dev/null; do
         sleep 1
     done
     kill -0 "$pid" 2> /dev/null || break
-    decks=$(pgrep -a ngspice | grep -o '[^ ]*\.sp' | sed 's|.*/spec/||; s|/run\.sp$||' | sort | tr '\n' ' ')
+    # Name only this tree's decks, since other runs may share the machine
+    decks=$(for pid in $(pgrep ngspice); do
+        case $(readlink "/proc/$pid/cwd") in "$PWD"*) ps -o args= -p "$pid" ;; esac
+    done | grep -o '[^ ]*\.sp' | sed 's|.*/spec/||; s|/run\.sp$||' | sort | tr '\n' ' ')
     echo "$label: $(( ($(date +%s) - started) / 60 )) min, ngspice running ${decks:-nothing}"
 done
 wait "$pid"
