@@ -22,7 +22,7 @@ netlists: $(NETLISTS)
 build/netlist/%.spice: $(wildcard xschem/*.sch xschem/*.sym) scripts/netlist_sch.sh
 	scripts/netlist_sch.sh $*
 
-seq: build/seq/furlo_seq.spice
+seq: build/seq/furlo_seq.spice build/seq/furlo_seq_logic.spice
 
 build/seq/furlo_seq.v: rtl/furlo_seq.sv rtl/synth.ys
 	@echo "== synthesising the sequencer onto the kit's standard cells"
@@ -32,6 +32,14 @@ build/seq/furlo_seq.v: rtl/furlo_seq.sv rtl/synth.ys
 
 build/seq/furlo_seq.spice: build/seq/furlo_seq.v rtl/verilog_to_spice.py
 	$(PYTHON) rtl/verilog_to_spice.py $< $(STDCELL_SPICE) $@
+
+# Gate-level netlist compiled for co-simulation in ngspice; the kit's timing
+# checks are left out because Icarus does not take their ifnone paths
+build/seq/furlo_seq.vvp: build/seq/furlo_seq.v rtl/furlo_seq_cosim.sv
+	iverilog -g2012 -gno-specify -o $@ -s furlo_seq_cosim rtl/furlo_seq_cosim.sv build/seq/furlo_seq.v $(KIT)/libs.ref/sg13g2_stdcell/verilog/sg13g2_stdcell.v $(KIT)/libs.ref/sg13g2_stdcell/verilog/sg13g2_udp.v 2> build/seq/iverilog.log || { cat build/seq/iverilog.log; exit 1; }
+
+build/seq/furlo_seq_logic.spice: spice/furlo_seq_logic.spice.in build/seq/furlo_seq.vvp
+	sed 's|@VVP@|$(abspath build/seq/furlo_seq.vvp)|' $< > $@
 
 layout: build/layout/furlo_core.gds
 

@@ -1,4 +1,4 @@
-* Whole macro with its bench sources, loads and start-up noise
+* Bench sources and loads of the whole macro
 * Supplies
 vvin vin_src 0 {vdd}
 rvin vin_src vin 0.2
@@ -32,8 +32,6 @@ rloadp outp vcore 50
 cpadp outp 0 150f
 rloadn outn vcore 50
 cpadn outn 0 150f
-
-xdut vin vddl 0 vcore iref clk rst_n en code2 code1 code0 vtune outp outn ready fault furlo
 
 * Step pacer
 * ngspice has no time-dependent maximum step, and with the coarse steps of

@@ -206,10 +206,11 @@ def tank_wiring(folder):
 
 
 def sleep(folder):
-    data = measure.read_wrdata(folder / "sleep.dat", ["vin", "vddl", "i_vin", "i_vddl", "ready", "ref_en", "en"])
+    data = measure.read_wrdata(folder / "sleep.dat", ["vin", "vddl", "i_vin", "i_vddl", "ready", "ref_en", "en", "bias_en"])
     time = data["time"]
     half = 0.5 * float(np.median(data["vddl"]))
-    t_ready = measure.edge_time(time, data["ready"], half, rising=True)
+    t_bias = measure.edge_time(time, data["bias_en"], half, rising=True)
+    t_ready = measure.edge_time(time, data["ready"], half, rising=True, start=t_bias)
     t_off = measure.edge_time(time, data["en"], half, rising=False)
     t_asleep = measure.edge_time(time, data["ref_en"], half, rising=False, start=t_off)
     window = (time[-1] - 1e-6, time[-1])
@@ -217,6 +218,7 @@ def sleep(folder):
         raise measure.MeasurementError("the run did not reach ready before sleeping, or slept for less than 1 us")
     current = -(data["i_vin"] + data["i_vddl"])
     print(f"ready at {t_ready * 1e9:.1f} ns, asleep at {t_asleep * 1e9:.1f} ns")
+    print(f"t_ready_ns = {(t_ready - t_bias) * 1e9:.3f}")
     print(f"i_pd_ua = {mean_over(time, current, *window) * 1e6:.4f}")
 
 

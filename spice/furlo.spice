@@ -21,7 +21,8 @@ xwoutp outp vss cparasitic C=10f
 xwoutn outn vss cparasitic C=10f
 .ends furlo_rf
 
-.subckt furlo vin vddl vss vcore iref clk rst_n en code2 code1 code0 vtune outp outn ready fault
+* Core rail, oscillator and output, with the nets that the sequencer drives
+.subckt furlo_analog vin vddl vss vcore iref rst_n code2 code1 code0 vtune outp outn det ref_en ldo_en bias_en det_clk
 
 * Core rail
 xldo vin vddl vss vcore vcore ldo_en rst_n ildo furlo_ldo
@@ -29,13 +30,17 @@ xldo vin vddl vss vcore vcore ldo_en rst_n ildo furlo_ldo
 * Oscillator, bias and output
 xrf vcore vddl vin vss iref ref_en bias_en det_clk code2 code1 code0 vtune outp outn det ildo furlo_rf
 
-* Wake-up sequencer
-xseq clk rst_n en det ref_en ldo_en bias_en det_clk ready fault vddl vss furlo_seq
-
 * Routing estimates
 xwdetclk det_clk vss cparasitic C=5f
 xwbias bias_en vss cparasitic C=10f
 xwref ref_en vss cparasitic C=5f
 xwldo ldo_en vss cparasitic C=5f
 xwildo ildo vss cparasitic C=10f
+.ends furlo_analog
+
+.subckt furlo vin vddl vss vcore iref clk rst_n en code2 code1 code0 vtune outp outn ready fault
+xan vin vddl vss vcore iref rst_n code2 code1 code0 vtune outp outn det ref_en ldo_en bias_en det_clk furlo_analog
+
+* Wake-up sequencer
+xseq clk rst_n en det ref_en ldo_en bias_en det_clk ready fault vddl vss furlo_seq
 .ends furlo

@@ -332,3 +332,45 @@ def test_tank_wiring_reads_the_netlist(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "missing.spice"))
     with pytest.raises(measure.MeasurementError):
         post.tank_wiring(tmp_path)
+
+
+# Sleep current after a full wake
+
+SLEEP_VECTORS = ["vin", "vddl", "i_vin", "i_vddl", "ready", "ref_en", "en", "bias_en"]
+
+
+def write_sleep(path, ready_at=920e-9):
+    time = np.linspace(0, 3e-6, 30001)
+    step = lambda start, stop=np.inf: np.where((time >= start) & (time < stop), 1.2, 0.0)
+    nodes = {
+        "vin": np.full_like(time, 1.8),
+        "vddl": np.full_like(time, 1.2),
+        "i_vin": np.where(time > 2e-6, -0.7e-6, -10e-3),
+        "i_vddl": np.where(time > 2e-6, -0.2e-6, -50e-6),
+        "ready": step(ready_at, 950e-9),
+        "ref_en": step(70e-9, 990e-9),
+        "en": step(50e-9, 945e-9),
+        "bias_en": step(870e-9, 960e-9),
+    }
+    columns(path, time, nodes, SLEEP_VECTORS)
+
+
+def test_sleep_current_and_ready(tmp_path, capsys):
+    print("sleep current after a wake with ready 50 ns after bias_en")
+    write_sleep(tmp_path / "sleep.dat")
+    post.sleep(tmp_path)
+    figures = printed_figures(capsys.readouterr().out)
+    assert figures["i_pd_ua"] == pytest.approx(0.9, rel=1e-3)
+    assert figures["t_ready_ns"] == pytest.approx(50.0, abs=0.2)
+
+
+def test_sleep_without_ready_fails(tmp_path):
+    write_sleep(tmp_path / "sleep.dat", ready_at=5e-6)
+    with pytest.raises(measure.MeasurementError):
+        post.sleep(tmp_path)
+
+
+def test_sleep_garbled_fails(tmp_path):
+    (tmp_path / "sleep.dat").write_text("0 1\n1 2\n")
+    with pytest.raises(measure.MeasurementError):
+        post.sleep(tmp_path)

@@ -8,3 +8,6 @@ The trrandom source went on setting a breakpoint every 20 ps after its window ha
 
 ## Fix
 None in the circuit. The top bench's frequency carries about 0.15% of integration error against the tuning bench, which holds the step to 3 ps, and the function_tt row allows 1.5%. A model compared with the transistors must take its frequencies from runs with the same step.
+
+## With the sequencer co-simulated
+With the sequencer run as its gate-level netlist in Icarus (note on the top bench run time), `signoff sim signoff/furlo.toml top --corner tt` gave 4.6219 GHz. The run holds 69,554 time points, and its median step between ready and bias_en falling is 2.06 ps against 3.87 ps before, so the frequency rose by 0.57% as the step shrank. Whether the whole shift comes from the step or part of it from the sequencer's outputs (bridged edges into kit buffers instead of the cells' own transistors) was not separated by a run. The function_tt row still holds it with 0.9% to spare.
