@@ -280,3 +280,16 @@ cover is not built yet says so, and its part stands in the pending list
        requirement of R2 and the release drift of R4 remain.
      - ``pnoise.l100k_dbc``, ``pushing.kpush_mhz_per_v``, ``sleep.i_pd_ua``,
        ``startup.t_start_ns``.
+   * - A2
+     - Bench change: the top bench runs the sequencer as its gate-level
+       netlist in Icarus, through d_cosim between kit buffers on vddl,
+       instead of the cells' transistor netlists, which cost nine tenths of
+       its run time. Runt clock pulses, flop metastability and the logic's
+       own supply current are not seen there.
+     - change
+     - No independent review of this change has been held yet. The sleep
+       bench keeps the transistor sequencer through a full wake, so the
+       transistor logic still reaches ready at every corner and its leakage
+       counts in the power-down current. The recorded mode-change runs are
+       to use the transistor sequencer.
+     - ``top.t_ready_ns`` against ``sleep.t_ready_ns`` at each corner.

@@ -20,11 +20,11 @@ The LDO figures come from `signoff sim -j 2 corners/crossed.toml ldo_loop` on th
 |---|---|---|---|---|---|---|
 | ss_hot | 57.7 deg | 17.8 ns | 23.3 ns | 48.2% (code 2) | -2.64 dBm | 0.98 V |
 | ff_cold_low | 56.7 deg | 10.2 ns | 11.8 ns | 30.9% | -0.25 dBm | 0.98 V |
-| ff_hot_low | 56.7 deg | not run | not run | 30.9% | -0.29 dBm | 0.98 V |
-| ss_bcs | 58.8 deg | not run | not run | 16.9% (code 7) | -1.18 dBm | 0.96 V |
-| ff_wcs | 54.6 deg | not run | not run | 30.3% (code 2) | -1.16 dBm | 0.99 V |
+| ff_hot_low | 56.7 deg | 10.7 ns | 12.4 ns | 30.9% | -0.29 dBm | 0.98 V |
+| ss_bcs | 58.8 deg | 12.0 ns | 14.6 ns | 16.9% (code 7) | -1.18 dBm | 0.96 V |
+| ff_wcs | 54.6 deg | 14.8 ns | 18.1 ns | 30.3% (code 2) | -1.16 dBm | 0.99 V |
 
-The limits are those of the specification's rows: 45 degrees or more, 50 ns or less, 20% or more, -5 dBm or more and 1.5 V or less. The start-up runs at ff_hot_low, ss_bcs and ff_wcs were stopped unfinished to free the cores for a sign-off run, so they have no figure yet.
+The limits are those of the specification's rows: 45 degrees or more, 50 ns or less, 20% or more, -5 dBm or more and 1.5 V or less. The start-up figures at ff_hot_low, ss_bcs and ff_wcs come from `signoff sim -j 3 corners/crossed.toml startup --corner ff_hot_low,ss_bcs,ff_wcs` on the schematics of commit ac350da. Those already hold the bias line on thick-oxide legs with its delayed release, which the start-up figures of the other two crossings predate.
 
 The detector figures come from `signoff sim -j 2 --samples 0 corners/crossed.toml detector` on the schematics of commit 64fb846 (the detector clock held high while bias_en is low, the bench fed from the LDO on vin), before the core was drawn. The row's window is 100 to 300 mV.
 
