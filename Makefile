@@ -60,7 +60,7 @@ test: deps
 	$(PYTHON) -m pytest -v tests
 
 sim-top: deps all
-	@echo "== simulating the whole macro at tt, sleep to ready and back (about 46 minutes of one core)"
+	@echo "== simulating the whole macro at tt, sleep to ready and back (about 10 minutes of one core)"
 	scripts/heartbeat.sh "top at tt" signoff sim signoff/furlo.toml top --corner tt
 
 signoff: deps all

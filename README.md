@@ -126,9 +126,9 @@ After en rises, the sequencer raises ref_en for 16 cycles, so the bias line and 
 
 ## Using it
 
-You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, xschem, Yosys (with read_slang built in), Icarus Verilog, Magic, Netgen, KLayout with its Python module, Python 3 with pip, and `signoff`, the project's sign-off command. Both commands below install the Python packages of `requirements.txt` (numpy, scipy, pytest and matplotlib) first. Every figure is judged only by `signoff`. Its last line reads SIGNOFF PASS, OPEN, PARTIAL or FAIL, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending` with its reason.
+You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice with its Icarus co-simulation library (ivlng.so, which needs an Icarus built with libvvp), xschem, Yosys (with read_slang built in), Icarus Verilog, Magic, Netgen, KLayout with its Python module, Python 3 with pip, and `signoff`, the project's sign-off command. Both commands below install the Python packages of `requirements.txt` (numpy, scipy, pytest and matplotlib) first. Every figure is judged only by `signoff`. Its last line reads SIGNOFF PASS, OPEN, PARTIAL or FAIL, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending` with its reason.
 
-Run the whole macro at typical, from sleep through ready and back (about 46 minutes of one core, with a progress line each minute):
+Run the whole macro at typical, from sleep through ready and back (about 10 minutes of one core, with a progress line each minute):
 
     make sim-top
 
@@ -136,7 +136,7 @@ Run the tests of the measurement code:
 
     make test
 
-The leaf schematics are drawn in xschem, with each device's size and the reason for it beside the device. furlo_core is drawn as four sheets (the HBT pair and feedback, the coarse bank, the varactors and their bias, and the detector), and its layout follows them. `layout/furlo_core.tcl` draws it in Magic with the kit's device generators and the kit's npn13G2 cells, and `signoff/furlo_core.toml` holds it to the kit's KLayout DRC, an LVS match in Netgen and the core's fine-tune spare on its extraction. MOS junction areas are left to the kit's models, which compute them from w and ng for a schematic. `make` alone netlists the xschem leaf cells into `build/netlist/`, synthesises the sequencer into `build/seq/furlo_seq.spice` and draws the core into `build/layout/furlo_core.gds`. `make signoff` runs `signoff run signoff/furlo.toml`, whose spec check took 65 minutes on 8 cores in the run above, followed by 9 minutes for the planted fault. `make crossed` runs the crossed corners. `sim/ngsim` runs a deck by hand with the kit's OSDI models.
+The leaf schematics are drawn in xschem, with each device's size and the reason for it beside the device. furlo_core is drawn as four sheets (the HBT pair and feedback, the coarse bank, the varactors and their bias, and the detector), and its layout follows them. `layout/furlo_core.tcl` draws it in Magic with the kit's device generators and the kit's npn13G2 cells, and `signoff/furlo_core.toml` holds it to the kit's KLayout DRC, an LVS match in Netgen and the core's fine-tune spare on its extraction. MOS junction areas are left to the kit's models, which compute them from w and ng for a schematic. `make` alone netlists the xschem leaf cells into `build/netlist/`, synthesises the sequencer into `build/seq/furlo_seq.spice`, compiles its gate-level netlist for co-simulation into `build/seq/furlo_seq.vvp` and draws the core into `build/layout/furlo_core.gds`. `make signoff` runs `signoff run signoff/furlo.toml`, whose spec check took 65 minutes on 8 cores in the run above, followed by 9 minutes for the planted fault. `make crossed` runs the crossed corners. `sim/ngsim` runs a deck by hand with the kit's OSDI models.
 
 Every package named here was served.
 
