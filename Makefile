@@ -13,7 +13,7 @@ export TMPDIR := /tmp
 CELLS := furlo_ldo furlo_bias furlo_core furlo_buf
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all deps netlists seq layout test sim-top signoff crossed clean
+.PHONY: all deps netlists seq layout test sim-top signoff crossed power-up clean
 
 all: netlists seq layout
 
@@ -72,6 +72,11 @@ CROSSED := ss_hot,ff_cold_low,ff_hot_low,ss_bcs,ff_wcs
 crossed: deps all
 	@echo "== LDO loop, start-up, tuning and the nominal detector at $(CROSSED), outside CI (about 45 minutes on 4 cores)"
 	scripts/heartbeat.sh "crossed corners" signoff sim -j 4 --samples 0 corners/crossed.toml ldo_loop startup tuning detector --corner $(CROSSED) --out build/crossed
+
+# First power-up from rails at zero, outside CI
+power-up: deps all
+	@echo "== power-up from rails at zero at tt, ss_cold and ff_hot, outside CI (about 35 minutes a corner, two at a time)"
+	scripts/heartbeat.sh "power-up runs" signoff sim -j 2 corners/power_up.toml power_up power_up_leak --corner tt,ss_cold,ff_hot --out build/power_up
 
 clean:
 	rm -rf build

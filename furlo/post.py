@@ -287,8 +287,91 @@ def detector(folder):
     print(f"trip_mv = {peaks['fine'] * 1e3:.2f}")
 
 
+POWER_UP_VECTORS = ["outp", "outn", "vcore", "vin", "vddl", "rst_n", "en", "ldo_en", "bias_en", "ready", "fault",
+                    *HBT_NODES, "noise_win", "line", "line_raw", "tap", "base", "base_feed"]
+
+# Each bias filter: the filtered node, and the node that gives its final value
+# The line and the tap settle far more slowly than the run lasts, so their
+# final values are taken from their driver sides, the mirror diode and vddl.
+# That leaves out their leakage drops, which the power_up_leak testbench
+# prints. The base sits on a divider that draws DC current and settles in
+# nanoseconds, so its final value is its own.
+BIAS_FILTERS = {"line": ("line", "line_raw"), "tap": ("tap", "vddl"), "base": ("base", "base")}
+
+# Length of the two windows that the frequency error at ready compares
+FREQUENCY_WINDOW_S = 20e-9
+
+# Window around ready over which the filter nodes are averaged
+RIPPLE_WINDOW_S = 2e-9
+
+
+def power_up(folder):
+    data = measure.read_wrdata(folder / "power_up.dat", POWER_UP_VECTORS)
+    time = data["time"]
+    half = 0.5 * float(data["vddl"][-1])
+
+    # Time the wake
+    edges = {name: measure.edge_time(time, data[name], half, rising=True)
+             for name in ("rst_n", "en", "ldo_en", "bias_en")}
+    t_bias = edges["bias_en"]
+    noise = start_noise(time, data["noise_win"], t_bias)
+    try:
+        t_ready = measure.edge_time(time, data["ready"], half, rising=True, start=t_bias)
+    except measure.MeasurementError:
+        raise measure.MeasurementError(f"ready never rose in the {(time[-1] - t_bias) * 1e9:.0f} ns after bias_en") from None
+    if data["fault"].max() >= half:
+        raise measure.MeasurementError("fault rose during the wake")
+    if not edges["rst_n"] < edges["en"] < edges["ldo_en"] < t_bias:
+        raise measure.MeasurementError("rst_n, en, ldo_en and bias_en did not rise in that order")
+
+    # Compare the frequency after ready with the end of the run
+    early = (t_ready + 10e-9, t_ready + 10e-9 + FREQUENCY_WINDOW_S)
+    late = (time[-1] - FREQUENCY_WINDOW_S, time[-1])
+    if late[0] < early[1]:
+        raise measure.MeasurementError(f"the run ends {(time[-1] - t_ready) * 1e9:.1f} ns after ready, "
+                                       "too soon for two frequency windows")
+    differential = data["outp"] - data["outn"]
+    tank = data["tp"] - data["tn"]
+    freqs = []
+    for window in (early, late):
+        measure.live_amplitude(time, tank, LIVE_FLOOR_V, *window)
+        freqs.append(measure.frequency(time, differential, *window))
+
+    # Take each filter's offset from its final value at bias_en and at ready
+    # At ready the nodes carry the oscillation's ripple, so they are averaged
+    # over a few cycles.
+    offsets = {}
+    for name, (node, final_node) in BIAS_FILTERS.items():
+        final = mean_over(time, data[final_node], *late)
+        at_bias = float(np.interp(t_bias, time, data[node]))
+        at_ready = mean_over(time, data[node], t_ready - RIPPLE_WINDOW_S / 2, t_ready + RIPPLE_WINDOW_S / 2)
+        at_end = mean_over(time, data[node], *late)
+        offsets[name] = (at_bias - final, at_ready - final, at_end - final)
+
+    feed = mean_over(time, data["base_feed"] - data["base"], *late)
+
+    vce, worst = measure.peak_vce(vce_pairs(data))
+    print(f"bias_en at {t_bias * 1e9:.2f} ns with {noise * 1e6:.2f} uA rms of start-up noise, worst Vce in {worst}")
+    print(f"base {feed * 1e3:.2f} mV below its feed at the end, the divider's DC current")
+    print(f"frequency {freqs[0] / 1e9:.6f} GHz from {early[0] * 1e9:.1f} ns, {freqs[1] / 1e9:.6f} GHz from {late[0] * 1e9:.1f} ns")
+    for name, t_edge in edges.items():
+        print(f"{name}_up_ns = {t_edge * 1e9:.2f}")
+    print(f"ready_up_ns = {t_ready * 1e9:.2f}")
+    print(f"t_ready_ns = {(t_ready - t_bias) * 1e9:.3f}")
+    print(f"vcore_max_v = {float(data['vcore'].max()):.4f}")
+    print(f"vce_peak_v = {vce:.4f}")
+    for name, (at_bias, at_ready, at_end) in offsets.items():
+        print(f"offset_{name}_mv = {at_bias * 1e3:.4f}")
+        print(f"offset_{name}_ready_mv = {at_ready * 1e3:.4f}")
+        if BIAS_FILTERS[name][1] != BIAS_FILTERS[name][0]:
+            print(f"offset_{name}_end_mv = {at_end * 1e3:.4f}")
+    print(f"f_ready_ghz = {freqs[0] / 1e9:.6f}")
+    print(f"f_end_ghz = {freqs[1] / 1e9:.6f}")
+    print(f"f_error_mhz = {(freqs[0] - freqs[1]) / 1e6:.4f}")
+
+
 BENCHES = {"top": top, "tuning": tuning, "startup": startup, "sleep": sleep, "pushing": pushing, "detector": detector,
-           "core_spare": core_spare, "tank_wiring": tank_wiring}
+           "core_spare": core_spare, "tank_wiring": tank_wiring, "power_up": power_up}
 
 
 def main():

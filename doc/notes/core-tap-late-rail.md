@@ -1,0 +1,25 @@
+# Tap pushed by a core rail still rising after bias_en
+
+## Problem
+In the power-up run at ss_cold the varactor tap ends 5.34 mV above vddl, 450 ns after bias_en, and it returns only with the 20.7 us time constant of R22 and C42. At the tap gain of -283 MHz/V (note on the tap bypass, a tt figure) that is about 1.5 MHz of drift still to come after the run ends, where design review R8 allows 0.2 MHz. Within the run the frequency already falls by 0.22 MHz from ready to the end. At tt the tap ends 0.15 mV above vddl.
+
+| Figure | tt | ss_cold |
+|---|---|---|
+| vcore at bias_en | 1.1965 V | 1.0883 V |
+| vcore at the end of the run | 1.2000 V | 1.1399 V |
+| vcore last outside 1% of its final value, after bias_en | 24 ns | 127 ns |
+| Line at the ldo_en edge | 0.307 V | 0.262 V |
+| Tap minus vddl at bias_en, ready and the end | 0.20, -0.21, 0.15 mV | 1.87, 3.05, 5.34 mV |
+
+The figures come from `signoff sim corners/power_up.toml power_up --corner tt` and `--corner ss_cold` (the last three rows and the vcore times read from the same waveforms).
+
+## Cause
+The LDO's tail current comes from the ildo leg, whose gate is the bias line. At ldo_en the line has charged its 96 pF only to about 0.26 to 0.31 V, under the thick-oxide threshold, because the REF state lasts 160 ns, while the line comes within 1 mV of its final value about 640 ns after ref_en at tt and 760 ns at ss_cold (same runs). The LDO therefore slews late, and at ss_cold vcore is still 52 mV low at bias_en. After bias_en the tank nodes follow vcore up, and C40 and C41 couple that rise into the tap, which M14 no longer holds. The note on the tap's coupling to the core rail covers the same path while the bypass is still on.
+
+The top testbench sees the same late rail (its lowest vcore after bias_en is 1.076 V at ss_cold), but it stops too soon after ready to show the tap.
+
+## Fix
+Not made yet. vcore must be settled before bias_en at every corner, or the tap must stay held until it is:
+- Feed the LDO's tail from a current that does not wait for the filtered line, for example a leg on line_raw or on the reference mirror, so that vcore ramps from the ldo_en edge as the note on the LDO start-up slew measured (437 ns to 3% at ss).
+- Lengthen the REF state so that the line is charged before ldo_en, at the cost of a longer wake.
+- Release M14 later than bias_en. The line's delayed release (141 ns at ss_cold) is too early for the 0.2% that the tap needs, so this alone does not suffice.
