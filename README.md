@@ -136,7 +136,7 @@ Run the tests of the measurement code:
 
     make test
 
-The leaf schematics are drawn in xschem, with each device's size and the reason for it beside the device. furlo_core is drawn as four sheets (the HBT pair and feedback, the coarse bank, the varactors and their bias, and the detector), and its layout follows them. `layout/furlo_core.tcl` draws it in Magic with the kit's device generators and the kit's npn13G2 cells, and `signoff/furlo_core.toml` holds it to the kit's KLayout DRC, an LVS match in Netgen and the core's fine-tune spare on its extraction. MOS junction areas are left to the kit's models, which compute them from w and ng for a schematic. `make` alone netlists the xschem leaf cells into `build/netlist/`, synthesises the sequencer into `build/seq/furlo_seq.spice`, compiles its gate-level netlist for co-simulation into `build/seq/furlo_seq.vvp` and draws the core into `build/layout/furlo_core.gds`. `make signoff` runs `signoff run signoff/furlo.toml`, whose spec check took 65 minutes on 8 cores in the run above, followed by 9 minutes for the planted fault. `make crossed` runs the crossed corners. `sim/ngsim` runs a deck by hand with the kit's OSDI models.
+The leaf schematics are drawn in xschem, with each device's size and the reason for it beside the device. furlo_core is drawn as four sheets (the HBT pair and feedback, the coarse bank, the varactors and their bias, and the detector), and its layout follows them. `layout/furlo_core.tcl` draws it in Magic with the kit's device generators and the kit's npn13G2 cells, and `signoff/furlo_core.toml` holds it to the kit's KLayout DRC, an LVS match in Netgen and the core's fine-tune spare on its extraction. MOS junction areas are left to the kit's models, which compute them from w and ng for a schematic. `make` alone netlists the xschem leaf cells into `build/netlist/`, synthesises the sequencer into `build/seq/furlo_seq.spice`, compiles its gate-level netlist for co-simulation into `build/seq/furlo_seq.vvp` and draws the core into `build/layout/furlo_core.gds`. `make signoff` runs `signoff run signoff/furlo.toml`, whose spec check took 65 minutes on 8 cores in the run above, followed by 9 minutes for the planted fault. `make crossed` runs the crossed corners, and `make power-up` the first power-up from rails at zero at three corners (doc/corners.md). `sim/ngsim` runs a deck by hand with the kit's OSDI models.
 
 Every package named here was served.
 
