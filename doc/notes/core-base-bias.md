@@ -69,3 +69,6 @@ In sleep M71 holds the gate of M70 at vddl. DC runs of the pair and varactor she
 | same, with this change | ff_hot | 0.9526 |
 
 The sleep row is met (2 uA), but the macro stays over its 0.8 uA design budget at ff_hot, as before this change.
+
+## Correction
+The 282 MHz/V base gain came from a bench whose vcore was held by a source. With the LDO carrying the step, a working copy of the top testbench measured 179 MHz/V at tt and 198 MHz/V at ff_hot (note on the release offsets).

@@ -19,3 +19,6 @@ The power-up run is a hand run of the LDO and furlo_rf at tt and at ss_cold: rai
 ## Sizing
 
 M14 is sized by two things that pull in opposite directions. The release step grows with its gate area (0.016 mV at 1 um, 0.071 mV at 4 um). While vcore rises in the LDO state, the tank moves with it and C40 and C41 couple that step into the tap, up to 28 mV above vddl at 1 um and 14 mV at 4 um. The tap must come back before bias_en, and at 1 um it was still 0.39 mV high. At 4 um the sum of both errors is under 0.08 mV.
+
+## Correction
+R22 does carry DC current: the varactor gates leak, so the tap settles below vddl by 0.29 mV at tt and 1.59 mV at ff_hot at 0.6 V of tune, and by more while the tank oscillates (notes on the varactor gate leakage and on the release offsets). Holding the tap at vddl therefore leaves that drop to settle after bias_en.
