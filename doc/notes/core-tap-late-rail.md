@@ -23,3 +23,6 @@ Not made yet. vcore must be settled before bias_en at every corner, or the tap m
 - Feed the LDO's tail from a current that does not wait for the filtered line, for example a leg on line_raw or on the reference mirror, so that vcore ramps from the ldo_en edge as the note on the LDO start-up slew measured (437 ns to 3% at ss).
 - Lengthen the REF state so that the line is charged before ldo_en, at the cost of a longer wake.
 - Release M14 later than bias_en. The line's delayed release (141 ns at ss_cold) is too early for the 0.2% that the tap needs, so this alone does not suffice.
+
+## Attempt
+The ildo leg (M31) was moved from the filtered line to line_raw in a working copy, so that the LDO's tail current is there from ref_en. At ss_cold the LDO loop kept 58.0 degrees or more and the start-up 18.7 and 26.1 ns, and at tt the phase-noise estimate stayed at -91.09 dBc/Hz (`signoff sim` of ldo_loop, startup and pnoise). The power-up run at ss_cold (`signoff sim corners/power_up.toml power_up --corner ss_cold`) still had vcore at 1.1006 V at bias_en against 1.139 V at the end: it reached 0.30 V 188 ns after ldo_en, 0.80 V after 388 ns and 1.10 V after 640 ns. The tap ended the run 4.15 mV off, and the frequency error at ready was 0.28 MHz. The tail current was therefore not what held vcore back; the soft start and the LDO's slew set the ramp, which needs more time than the LDO state gives at ss_cold. The change was not landed.
