@@ -14,16 +14,17 @@ Furlo is a 4.596 GHz local-oscillator hard macro on IHP SG13G2 for the RF chain 
 
 ## Results
 
-Every figure below comes from the schematics, simulated in ngspice at each corner by the sign-off run of `.ci/run` on a clean clone of commit 42e6620, which took 5,903 s in all (over the 60-minute aim), and whose spec check ended OPEN after 3,895 s, with 14 of 20 items passed and the other six in the pending list. Its faults check failed: the planted start-up fault killed the core at every corner, but the startup post reported the dead core as unmeasured rather than failed, which signoff counts as no catch. The post was changed afterwards to report the watched time as a lower bound (see `doc/notes/startup-dead-core-unmeasured.md`), and the sign-off run was not repeated. The drawn core is signed off on its own (see Drawn core below), but the macro's benches do not simulate its extraction yet. The sign-off run draws the detector's mismatch samples at tt only, so its ss_cold and ff_hot figures come from `signoff sim signoff/furlo.toml detector --samples 20` at those corners, run before the core's wire-load estimates were removed from its schematic. The phase-noise figures are estimates: ngspice has no periodic noise analysis, so the pnoise bench combines impulse-sensitivity transients with `.noise` densities sampled along the cycle. Rows that still stand open are listed in `signoff/pending`.
+Every figure below comes from the schematics, simulated in ngspice at each corner by the sign-off run of `.ci/run` on a clean clone of commit bdebfe7, which took 3,610 s in all with both configurations run side by side. Its spec check ended OPEN after 3,124 s, with 14 of 20 items passed and the other six in the pending list, and its faults check passed in 394 s: the planted start-up fault leaves the core dead at every corner, and the startup row fails on it. The top bench runs the sequencer as its gate-level netlist in Icarus between kit buffers, and the sleep bench runs it as transistors (see `doc/notes/top-sequencer-runtime.md`). The drawn core is signed off on its own (see Drawn core below), but the macro's benches do not simulate its extraction yet. The sign-off run draws the detector's mismatch samples at tt only, so its ss_cold and ff_hot figures come from `signoff sim signoff/furlo.toml detector --samples 20` at those corners, run before the core's wire-load estimates were removed from its schematic. The phase-noise figures are estimates: ngspice has no periodic noise analysis, so the pnoise bench combines impulse-sensitivity transients with `.noise` densities sampled along the cycle. Rows that still stand open are listed in `signoff/pending`.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| Output frequency, code 4, 0.6 V | 4.527 to 4.665 GHz at tt, 4.2 to 5.0 GHz elsewhere | 4.605 GHz | 4.455 GHz | 4.783 GHz | top |
+| Output frequency, code 4, 0.6 V | 4.527 to 4.665 GHz at tt, 4.2 to 5.0 GHz elsewhere | 4.622 GHz | 4.470 GHz | 4.801 GHz | top |
 | Ready after bias_en, core seeded by tank noise | 100 ns or less | 49.9 ns | 49.9 ns | 49.9 ns | top |
+| Ready after bias_en, transistor sequencer | none (printed) | 49.9 ns | 49.9 ns | 49.9 ns | sleep |
 | Peak Vce through wake and sleep | 1.5 V or less | 0.99 V | 1.01 V | 0.95 V | top |
 | Total power after ready | 30 mW or less at tt | 20.4 mW | 15.3 mW | 25.3 mW | top |
-| vcore, lowest from bias_en to ldo_en low | within 10% of vddl | 1.175 V | 1.076 V | 1.235 V | top |
-| vcore, highest over the run | within 10% of vddl | 1.258 V | 1.194 V | 1.309 V | top |
+| vcore, lowest from bias_en to ldo_en low | within 10% of vddl | 1.174 V | 1.075 V | 1.235 V | top |
+| vcore, highest over the run | within 10% of vddl | 1.258 V | 1.193 V | 1.310 V | top |
 | Power-down current, last 1 us of 2 us asleep | 2 uA or less | 0.11 uA | 0.06 uA | 0.92 uA | sleep |
 | Fine-tune spare each side of 4.596 GHz, best code | 20% or more | 35.4% (code 5) | 41.2% (code 2) | 26.2% (code 7) | tuning |
 | Output power into 100 ohm, worst code and tune | -5 dBm or more | -0.61 dBm | -2.62 dBm | 0.62 dBm | tuning |
@@ -37,7 +38,7 @@ Every figure below comes from the schematics, simulated in ngspice at each corne
 | Pushing over vin 1.62 to 1.98 V | 1 MHz or less at tt | 0.05 MHz |  |  | pushing |
 | Core-rail pushing, vtune held | budget 20 MHz/V | 1.23 MHz/V |  |  | pushing |
 
-Both the top bench, which times ready, and the startup bench seed the core with noise sized from the tank's noise density (0.9 uA held 20 ps across the tank, 5.7 pA/sqrt(Hz) at 4.6 GHz) from the bias_en edge, never with a kick. The detector bench runs its 20 fixed-seed mismatch samples at each corner in the sign-off run. The behavioural model and the sequencer's own benches and flow are not built yet.
+Both the top bench, which times ready, and the startup bench seed the core with noise sized from the tank's noise density (0.9 uA held 20 ps across the tank, 5.7 pA/sqrt(Hz) at 4.6 GHz) from the bias_en edge, never with a kick. The behavioural model and the sequencer's own benches and flow are not built yet.
 
 The phase-noise estimate at 100 kHz adds these terms, each in dBc/Hz, against the budgets of the plan:
 
@@ -59,26 +60,27 @@ The gains behind the low-frequency terms were measured in the same runs, from th
 | Tune to frequency at 0.6 V (MHz/V) | 294.7 | 365.0 | 221.7 |
 | Core rail to frequency, tune held (MHz/V) | 1.3 | -1.1 | 3.1 |
 
-The core's base divider runs from vddl, so the noise of your vddl rail reaches the base with a gain of 0.99 and no filter. With the divider's own noise, the base-node route stays within its budget only if vddl carries 3.75 nV/sqrt(Hz) or less at 100 kHz. The bias line's legs are thick oxide, so no gate current flows through its filter, and its bypass opens about 100 ns after bias_en, once the diode has taken back the steering kick. The offsets that the filters keep at the release are not yet printed with gains measured in the same run, so that rule of the design review stands open.
+The core's base divider runs from vddl, so the noise of your vddl rail reaches the base with a gain of 0.99 and no filter. With the divider's own noise, the base-node route stays within its budget only if vddl carries 3.75 nV/sqrt(Hz) or less at 100 kHz. The bias line's legs are thick oxide, so no gate current flows through its filter, and its bypass opens about 100 ns after bias_en, once the diode has taken back the steering kick. The offsets that the filters keep at the release are not yet printed with gains measured in the same run, so that rule of the design review stands open. A working copy of the top bench measured them at tt and ff_hot, and the varactor tap misses at ff_hot, where its thin-oxide gates leak through the tap resistor (`doc/notes/bias-release-offsets.md`).
 
 ![Wake-up at typical](doc/plots/wake_tt.png)
 
 The plot is drawn by `doc/plots/plot_wake.py` from the typical top run of the same sign-off run.
 
-The longest single simulation of each bench at each corner in that run is below, with no other simulation on the machine. Eight runs share the eight cores. The top bench's start-up noise ends 40 ns after bias_en, so it no longer sets a breakpoint every 20 ps to the end of the run.
+The time of each bench's longest single simulation at each corner in that run is below, with up to eleven simulations sharing the eight cores, since the two configurations ran side by side.
 
 | Bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| top | 46 min | 47 min | 47 min |
-| sleep | 48 min | 48 min | 47 min |
-| tuning | 14 min | 14 min | 15 min |
-| pnoise | 16 min | 17 min | 19 min |
-| startup | 15 min | 13 min | 15 min |
-| detector, one sample | 3 min |  |  |
+| top | 11 min | 11 min | 11 min |
+| sleep | 38 min | 41 min | 38 min |
+| tuning | 16 min | 14 min | 17 min |
+| pnoise | 18 min | 18 min | 18 min |
+| startup | 12 min | 12 min | 12 min |
+| detector, one sample | 2 min |  |  |
 | ldo_loop | under 1 min | under 1 min | under 1 min |
 | pushing | 9 min |  |  |
+| core_spare (drawn core) | 27 min | 27 min | 25 min |
 
-The crossed corners (slow and hot, fast and cold at low supply, fast and hot at low supply, and passives against transistors) are run outside CI by `make crossed`, and their results, failures included, are in `doc/corners.md`. The fine-tune spare misses there at ss_bcs (16.9%, code 7).
+The crossed corners (slow and hot, fast and cold at low supply, fast and hot at low supply, and passives against transistors) are run outside CI by `make crossed`, and the first power-up from rails at zero by `make power-up`. Their results, failures included, are in `doc/corners.md`. The fine-tune spare misses at ss_bcs (16.9%, code 7), and in the power-up runs the varactor tap settles too far from its value at bias_en at ff_hot and ss_cold.
 
 The power-down current at ss_cold is the mean over the last microsecond of sleep, where the leakage is smaller than the charge still flowing back from the capacitors, so it comes out slightly negative.
 
@@ -94,13 +96,13 @@ furlo_core is drawn in Magic by `layout/furlo_core.tcl`: the HBT pair in a commo
 | Extracted wiring on tp, tn | 200 fF or less | 138.1 fF, 155.7 fF |  |  |
 | Planted layout fault (a missing TopVia1 under c3) | caught by LVS | caught |  |  |
 
-The area is 330 by 590 um (0.121 mm²). The configuration ended SIGNOFF OPEN, with the ss_cold spare in the pending list. The core_spare bench ran for 23 minutes a corner.
+The area is 330 by 590 um (0.121 mm²). The configuration ended SIGNOFF OPEN, with the ss_cold spare in the pending list.
 
 ![furlo_core layout](doc/plots/furlo_core_layout.png)
 
 The plot is drawn by `doc/plots/plot_core_layout.py` from `build/layout/furlo_core.gds`.
 
-On its extraction every coarse code runs about 4.5% below the schematic, because the routing, the varactor gate nodes and the bank switches' fingers add about 9% to the tank capacitance. The macro's benches therefore still simulate the schematic, and the core is to be re-centred in both views before they move onto the extraction (see `doc/notes/core-layout-frequency-shift.md`).
+On its extraction every coarse code runs about 4.5% below the schematic, because the routing, the varactor gate nodes and the bank switches' fingers add about 9% to the tank capacitance. The macro's benches therefore still simulate the schematic, and the core is to be re-centred in both views before they move onto the extraction. Three attempts with a smaller tp-tn capacitor showed that the coarse bank needs more range first, because function_tt holds code 4 at the centre while the corners need the whole bank on either side of it (see `doc/notes/core-layout-frequency-shift.md`).
 
 ## Ports
 
