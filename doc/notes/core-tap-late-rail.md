@@ -26,3 +26,6 @@ Not made yet. vcore must be settled before bias_en at every corner, or the tap m
 
 ## Attempt
 The ildo leg (M31) was moved from the filtered line to line_raw in a working copy, so that the LDO's tail current is there from ref_en. At ss_cold the LDO loop kept 58.0 degrees or more and the start-up 18.7 and 26.1 ns, and at tt the phase-noise estimate stayed at -91.09 dBc/Hz (`signoff sim` of ldo_loop, startup and pnoise). The power-up run at ss_cold (`signoff sim corners/power_up.toml power_up --corner ss_cold`) still had vcore at 1.1006 V at bias_en against 1.139 V at the end: it reached 0.30 V 188 ns after ldo_en, 0.80 V after 388 ns and 1.10 V after 640 ns. The tap ended the run 4.15 mV off, and the frequency error at ready was 0.28 MHz. The tail current was therefore not what held vcore back; the soft start and the LDO's slew set the ramp, which needs more time than the LDO state gives at ss_cold. The change was not landed.
+
+## Second attempt
+The LDO state was lengthened from 64 to 96 cycles (the state counter widened to seven bits), so that bias_en comes 960 ns after ldo_en instead of 640 ns, and the top, sleep and power-up decks moved their timing by 320 ns. On the schematics of that change, the power-up run at ss_cold (`signoff sim corners/power_up.toml power_up --corner ss_cold`) gave a tap offset of 0.083 mV at bias_en and -0.120 mV at the end of the run, against 1.91 and 5.39 mV before, a line offset of 0.012 mV, and a frequency error at ready of 0.068 MHz, against 0.221 MHz. The top bench (`.ci/run` on a clean clone of that change, stopped after its top, tuning and start of the sleep runs) gave vcore at least 1.121 V from bias_en at ss_cold, against 1.075 V, ready 49.86 to 49.93 ns and 4.6220 / 4.4715 / 4.8013 GHz at tt / ss_cold / ff_hot. The wake from en to ready grows by 320 ns, to about 1.19 us. The change is kept on the branch ldo-state and is not on main, because its sign-off run could not be finished in the time left; it lands once that run passes.
