@@ -47,7 +47,7 @@ cpadn outn 0 150f
 
 * Step pacer from just before bias_en to the end, as in the top deck
 * The step must stay the same from ready to the end, because Gear
-* integration shortens the period with the square of the step and the
+* integration lengthens the period with the square of the step and the
 * frequency error at ready compares two windows of one run.
 bpace pace 0 v = u(time - {t_pace}) * sin(2 * 3.14159265 * {pace_freq} * (time - {t_pace}))
 rpace pace pace_rc 1k
