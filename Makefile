@@ -13,7 +13,7 @@ export TMPDIR := /tmp
 CELLS := furlo_ldo furlo_bias furlo_core furlo_buf
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all deps netlists seq layout test sim-top signoff crossed power-up clean
+.PHONY: all deps netlists seq layout test sim-top signoff crossed core-mismatch power-up clean
 
 all: netlists seq layout
 
@@ -72,6 +72,13 @@ CROSSED := ss_hot,ff_cold_low,ff_hot_low,ss_bcs,ff_wcs
 crossed: deps all
 	@echo "== LDO loop, start-up, tuning and the nominal detector at $(CROSSED), outside CI (about 45 minutes on 4 cores)"
 	scripts/heartbeat.sh "crossed corners" signoff sim -j 4 --samples 0 corners/crossed.toml ldo_loop startup tuning detector --corner $(CROSSED) --out build/crossed
+	@echo "== the drawn detector at $(CROSSED), core rail at vddl, outside CI (about 10 minutes on 4 cores)"
+	scripts/heartbeat.sh "crossed corners, drawn core" signoff sim -j 4 --samples 0 --at vcore_drop=0 corners/crossed_core.toml detector --corner $(CROSSED) --out build/crossed_core
+
+# The drawn detector's mismatch samples at the locked corners, outside CI
+core-mismatch: deps all
+	@echo "== 20 mismatch samples of the drawn detector at tt, ss_cold and ff_hot, outside CI (about 40 minutes on 8 cores)"
+	scripts/heartbeat.sh "drawn detector mismatch" signoff sim -j 8 --samples 20 corners/core_mismatch.toml detector --corner tt,ss_cold,ff_hot --out build/core_mismatch
 
 # First power-up from rails at zero, outside CI
 power-up: deps all

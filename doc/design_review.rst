@@ -293,3 +293,9 @@ cover is not built yet says so, and its part stands in the pending list
        counts in the power-down current. The recorded mode-change runs are
        to use the transistor sequencer.
      - ``top.t_ready_ns`` against ``sleep.t_ready_ns`` at each corner.
+   * - L1
+     - Drawn detector: its latch outputs coupled 48 fF on neighbouring
+       tracks, so at ss_cold the trip left its window and ready never rose.
+     - serious
+     - Latch in one mirrored row with short shielded outputs.
+     - ``detector.trip_mv`` of ``signoff/furlo_core.toml``.

@@ -107,7 +107,10 @@ proc pins_of {kind spec} {
 }
 
 # Define the rows of small devices, top row first
-# mos: name type w/finger l nf drain gate source
+# mos: name type w/finger l nf drain gate source; at: start the next device at x
+# The latch comparator and the set-reset inputs it drives share one row at the
+# bottom, its NMOS at the ends and its PMOS in a well in the middle, mirrored
+# about the risers of its outputs at x = 24.4 to 29.2 um.
 set rows {
     q {
         {npn q10 vcore tp rect}
@@ -141,16 +144,9 @@ set rows {
     p {
         {mos m20 sg13_lv_pmos 4 1 4 ibias_det ibias_det vcore}
         {mos m21 sg13_lv_pmos 2 1 2 d_net1 ibias_det vcore}
-        {mos m30 sg13_lv_pmos 2 0.13 2 d_net2 det_clk vcore}
-        {mos m31 sg13_lv_pmos 2 0.5 2 d_net3 ref d_net2}
-        {mos m32 sg13_lv_pmos 2 0.5 2 d_net4 rect_lo d_net2}
-        {mos m33 sg13_lv_pmos 2 0.13 1 sa_o1 sa_o2 d_net3}
-        {mos m34 sg13_lv_pmos 2 0.13 1 sa_o2 sa_o1 d_net4}
         {mos m50 sg13_lv_pmos 1 0.13 1 en_b bias_en vcore}
-        {mos m52 sg13_lv_pmos 2 0.13 1 d_net5 sa_o2 vcore}
         {mos m53 sg13_lv_pmos 2 0.13 1 d_net6 en_b d_net5}
         {mos m54 sg13_lv_pmos 2 0.13 1 sr_q sr_qb d_net6}
-        {mos m58 sg13_lv_pmos 2 0.13 1 d_net7 sa_o1 vcore}
         {mos m59 sg13_lv_pmos 2 0.13 1 sr_qb sr_q d_net7}
         {mos m62 sg13_lv_pmos 1 0.13 1 d_net8 sr_q vcore}
         {mos m64 sg13_lv_pmos 1 0.13 1 det d_net8 vcore}
@@ -159,21 +155,33 @@ set rows {
         {mos m22 sg13_lv_nmos 4 1 1 d_net1 d_net1 vss}
         {mos m23 sg13_lv_nmos 4 1 1 rect_lo d_net1 vss}
         {mos m24 sg13_lv_nmos 4 1 1 ref d_net1 vss}
-        {mos m35 sg13_lv_nmos 1 0.13 1 sa_o1 sa_o2 vss}
-        {mos m36 sg13_lv_nmos 1 0.13 1 sa_o2 sa_o1 vss}
-        {mos m37 sg13_lv_nmos 0.5 0.13 1 sa_o1 det_clk vss}
-        {mos m38 sg13_lv_nmos 0.5 0.13 1 sa_o2 det_clk vss}
-        {mos m39 sg13_lv_nmos 0.5 0.13 1 d_net3 det_clk vss}
-        {mos m40 sg13_lv_nmos 0.5 0.13 1 d_net4 det_clk vss}
         {mos m51 sg13_lv_nmos 0.5 0.13 1 en_b bias_en vss}
-        {mos m55 sg13_lv_nmos 0.5 0.13 1 sr_q sa_o2 vss}
         {mos m56 sg13_lv_nmos 0.5 0.13 1 sr_q en_b vss}
         {mos m57 sg13_lv_nmos 0.5 0.13 1 sr_q sr_qb vss}
-        {mos m60 sg13_lv_nmos 0.5 0.13 1 sr_qb sa_o1 vss}
         {mos m61 sg13_lv_nmos 0.5 0.13 1 sr_qb sr_q vss}
         {mos m63 sg13_lv_nmos 0.5 0.13 1 d_net8 sr_q vss}
         {mos m65 sg13_lv_nmos 0.5 0.13 1 det d_net8 vss}
         {mos m72 sg13_hv_nmos 0.5 0.45 1 p_net2 vcore vss}
+    }
+    l {
+        {mos m55 sg13_lv_nmos 0.5 0.13 1 sr_q sa_o2 vss}
+        {mos m39 sg13_lv_nmos 0.5 0.13 1 d_net3 det_clk vss}
+        {mos m37 sg13_lv_nmos 0.5 0.13 1 sa_o1 det_clk vss}
+        {mos m35 sg13_lv_nmos 1 0.13 1 sa_o1 sa_o2 vss}
+        {at 9.5}
+        {mos m30 sg13_lv_pmos 2 0.13 2 d_net2 det_clk vcore}
+        {mos m52 sg13_lv_pmos 2 0.13 1 d_net5 sa_o2 vcore}
+        {mos m31 sg13_lv_pmos 2 0.5 2 d_net3 ref d_net2}
+        {mos m33 sg13_lv_pmos 2 0.13 1 sa_o1 sa_o2 d_net3}
+        {at 33.03}
+        {mos m34 sg13_lv_pmos 2 0.13 1 sa_o2 sa_o1 d_net4}
+        {mos m32 sg13_lv_pmos 2 0.5 2 d_net4 rect_lo d_net2}
+        {mos m58 sg13_lv_pmos 2 0.13 1 d_net7 sa_o1 vcore}
+        {at 46.75}
+        {mos m36 sg13_lv_nmos 1 0.13 1 sa_o2 sa_o1 vss}
+        {mos m38 sg13_lv_nmos 0.5 0.13 1 sa_o2 det_clk vss}
+        {mos m40 sg13_lv_nmos 0.5 0.13 1 d_net4 det_clk vss}
+        {mos m60 sg13_lv_nmos 0.5 0.13 1 sr_qb sa_o1 vss}
     }
 }
 
@@ -188,6 +196,11 @@ foreach {row devices} $rows {
     foreach entry $devices {
         set kind [lindex $entry 0]
         set name [lindex $entry 1]
+        if {$kind eq "at"} {
+            if {$cursor > $name} {error "row $row runs past x = $name"}
+            set cursor $name
+            continue
+        }
         switch $kind {
             mos {
                 lassign $entry kind name type wf l nf d g s
@@ -221,7 +234,14 @@ foreach {row devices} $rows {
 
 # Stack the rows upwards from the lowest channel, one track per net and channel
 set external {tp tn vcore vss ibias_det bias_en det_clk det vddl var_bias vbase var_p var_n b_net1 b_net2 b_net3 b_net4 b_net5 b_net6}
-set taps {p2 {nsc nsd vddl} p {nsc nsd vcore} n {psc psd vss}}
+# Tap each row along its top: contact, diffusion, net, and where the latch row splits, x1 x2 and the stack's x
+set taps {p2 {nsc nsd vddl} p {nsc nsd vcore} n {psc psd vss} l {{psc psd vss -0.6 7.4 -0.3} {nsc nsd vcore 8.9 41.6 9.5} {psc psd vss 46.1 end 46.4}}}
+proc segments {row width} {
+    global taps gap
+    set segs [dict get $taps $row]
+    if {[llength [lindex $segs 0]] == 1} {set segs [list [concat $segs -0.6 end 0]]}
+    return [lmap seg $segs {lreplace $seg 4 4 [expr {[lindex $seg 4] eq "end" ? $width-$gap+0.6 : [lindex $seg 4]}]}]
+}
 set nrows [llength $rowinfo]
 for {set c 0} {$c <= $nrows} {incr c} {set chnets($c) {}}
 set i 0
@@ -235,11 +255,41 @@ foreach info $rowinfo {
     }
     set row [lindex $info 0]
     if {[dict exists $taps $row]} {
-        set net [lindex [dict get $taps $row] 2]
-        if {[lsearch $chnets($i) $net] < 0} {lappend chnets($i) $net}
+        foreach seg [segments $row 0] {
+            set net [lindex $seg 2]
+            if {[lsearch $chnets($i) $net] < 0} {lappend chnets($i) $net}
+        }
     }
     incr i
 }
+# Order the tracks of the detector's channels by hand, with a vss shield at each - and an empty track at each .
+# The latch outputs and the comparator inputs run the length of the rows to
+# their risers, and on neighbouring tracks they coupled by tens of fF, which
+# moved the trip out of its window at the slow corner. Each of them gets a
+# shield on both sides, so both halves of a pair see the same neighbours.
+set tracks(0) {vcore p_net1 rect - ref - rect_lo -}
+set tracks(1) {tp tn vcore - rect_lo - vbase vss b_net1 b_net3 b_net5 var_bias b_net6 b_net4 b_net2}
+set tracks(5) {- . sa_o2 . - . sa_o1 . - ref - rect_lo - det_clk vcore vss d_net1 en_b sr_q sr_qb d_net8 det p_net2}
+set tracks(6) {sr_q sr_qb d_net5 d_net7 vss vcore d_net2 d_net3 d_net4 - . sa_o2 . - . sa_o1 . -}
+foreach c [array names tracks] {
+    set nets [lsearch -all -inline -not -regexp $tracks($c) {^[-.]$}]
+    if {[lsort $nets] ne [lsort $chnets($c)]} {
+        error "channel $c holds {$chnets($c)}, not the hand order {$nets}"
+    }
+    set chnets($c) $tracks($c)
+}
+
+# Pair the comparator inputs, whose tracks run to the riser bank, and run both to the same length
+array set partner {ref rect_lo rect_lo ref}
+proc span {c net} {
+    global reach partner chnets
+    set xs $reach($c,$net)
+    if {[info exists partner($net)] && [info exists reach($c,$partner($net))]} {
+        lappend xs {*}$reach($c,$partner($net))
+    }
+    return [lsort -real $xs]
+}
+
 set pitch 0.6
 set y 0.0
 for {set i $nrows} {$i >= 0} {incr i -1} {
@@ -292,50 +342,140 @@ foreach info $rowinfo {
     }
     # Tap the well along the top of the row
     if {[dict exists $taps $row]} {
-        lassign [dict get $taps $row] cont diff net
         set ty [expr {$y0 + $high + 1.0}]
-        r $diff -0.6 [expr {$ty-0.1}] [expr {$width-$gap+0.6}] [expr {$ty+1.1}]
-        r $cont -0.5 $ty [expr {$width-$gap+0.5}] [expr {$ty+1.0}]
-        r metal1 -0.56 [expr {$ty-0.06}] [expr {$width-$gap+0.56}] [expr {$ty+1.06}]
-        if {$cont eq "nsc"} {r nwell -1.0 [expr {$y0+$low-0.5}] [expr {$width-$gap+1.0}] [expr {$ty+1.6}]}
-        set t [track $i $net]
-        stack 0 [expr {$ty+0.5}] 1 4 up
-        r metal4 -0.1 [expr {$ty+0.35}] 0.1 [expr {$t+0.15}]
-        r via3 -0.1 [expr {$t-0.1}] 0.1 [expr {$t+0.1}]
-        lappend reach($i,$net) 0
+        foreach seg [segments $row $width] {
+            lassign $seg cont diff net x1 x2 xs
+            r $diff $x1 [expr {$ty-0.1}] $x2 [expr {$ty+1.1}]
+            r $cont [expr {$x1+0.1}] $ty [expr {$x2-0.1}] [expr {$ty+1.0}]
+            r metal1 [expr {$x1+0.04}] [expr {$ty-0.06}] [expr {$x2-0.04}] [expr {$ty+1.06}]
+            if {$cont eq "nsc"} {r nwell [expr {$x1-0.4}] [expr {$y0+$low-0.5}] [expr {$x2+0.4}] [expr {$ty+1.6}]}
+            set t [track $i $net]
+            stack $xs [expr {$ty+0.5}] 1 4 up
+            r metal4 [expr {$xs-0.1}] [expr {$ty+0.35}] [expr {$xs+0.1}] [expr {$t+0.15}]
+            r via3 [expr {$xs-0.1}] [expr {$t-0.1}] [expr {$xs+0.1}] [expr {$t+0.1}]
+            lappend reach($i,$net) $xs
+        }
     }
     incr i
 }
 
-# Join the tracks of each net on a riser at the right and carry external nets to the block top
-set rx [expr {$right + 1.0}]
-set riser {}
-foreach net [lsort -unique [concat {*}[lmap c [lsort -integer [array names chnets]] {set chnets($c)}]]] {
+# List the channels that hold a net
+proc channels {net} {
+    global chnets nrows
     set cs {}
     for {set c 0} {$c <= $nrows} {incr c} {
         if {[lsearch $chnets($c) $net] >= 0} {lappend cs $c}
     }
+    return $cs
+}
+# Run a net's tracks to a riser at x, or on to xend, draw the riser up to at least top and return its extent
+proc rise {net x top {xend ""}} {
+    if {$xend eq ""} {set xend $x}
+    set ylo 1e9
+    set yhi $top
+    foreach c [channels $net] {
+        set xs [span $c $net]
+        set t [track $c $net]
+        r metal3 [expr {min([lindex $xs 0], $x)-0.25}] [expr {$t-0.15}] [expr {max([lindex $xs end], $xend)+0.25}] [expr {$t+0.15}]
+        r via3 [expr {$x-0.1}] [expr {$t-0.1}] [expr {$x+0.1}] [expr {$t+0.1}]
+        set ylo [expr {min($ylo, $t-0.25)}]
+        set yhi [expr {max($yhi, $t+0.25)}]
+    }
+    r metal4 [expr {$x-0.15}] $ylo [expr {$x+0.15}] $yhi
+    return [list $ylo $yhi]
+}
+
+# Join the latch's nets on risers of their own in the band between its halves
+# The tracks then stay within the latch rows instead of running to the riser
+# bank, which loaded the latch so that it did not decide within the clock's
+# low phase. The risers are mirrored about a shield, with shields between them.
+set local {- sa_o2 - sa_o1 -}
+set riser {}
+set shieldrisers {}
+set lo 1e9
+set hi -1e9
+set k 0
+foreach net $local {
+    set x [expr {24.4 + $k * 1.2}]
+    if {$net eq "-"} {
+        lappend shieldrisers [list $x]
+    } else {
+        lassign [rise $net $x -1e9] ylo yhi
+        set lo [expr {min($lo, $ylo)}]
+        set hi [expr {max($hi, $yhi)}]
+        dict set riser $net $x
+    }
+    incr k
+}
+set shieldrisers [lmap x $shieldrisers {list $x $lo $hi}]
+
+# Join the tracks of each other net on a riser at the right and carry external nets to the block top
+# A vss shield riser stands on each side of the comparator inputs' risers.
+set guarded {rect_lo ref}
+set rx [expr {$right + 1.0}]
+set shields {}
+set lo 1e9
+set hi -1e9
+set last {}
+foreach net [lsort -unique [lsearch -all -inline -not -regexp [concat {*}[lmap c [lsort -integer [array names chnets]] {set chnets($c)}]] {^[-.]$}]] {
+    if {[lsearch $local $net] >= 0} continue
+    set cs [channels $net]
     set ext [expr {[lsearch $external $net] >= 0}]
     if {[llength $cs] < 2 && !$ext} {
         set c [lindex $cs 0]
-        set xs [lsort -real $reach($c,$net)]
+        set xs [span $c $net]
         set t [track $c $net]
         r metal3 [expr {[lindex $xs 0]-0.25}] [expr {$t-0.15}] [expr {[lindex $xs end]+0.25}] [expr {$t+0.15}]
         continue
     }
-    set ylo 1e9
-    set yhi [expr {$ext ? $blocktop : -1e9}]
-    foreach c $cs {
-        set xs [lsort -real $reach($c,$net)]
-        set t [track $c $net]
-        r metal3 [expr {[lindex $xs 0]-0.25}] [expr {$t-0.15}] [expr {$rx+0.25}] [expr {$t+0.15}]
-        r via3 [expr {$rx-0.1}] [expr {$t-0.1}] [expr {$rx+0.1}] [expr {$t+0.1}]
-        set ylo [expr {min($ylo, $t-0.25)}]
-        set yhi [expr {max($yhi, $t+0.25)}]
+    set guard [expr {[lsearch $guarded $net] >= 0}]
+    if {$guard && $last ne "shield"} {
+        lappend shields $rx
+        set rx [expr {$rx + 1.6}]
     }
-    r metal4 [expr {$rx-0.15}] $ylo [expr {$rx+0.15}] $yhi
+    lassign [rise $net $rx [expr {$ext ? $blocktop : -1e9}]] ylo yhi
+    if {$guard} {
+        set lo [expr {min($lo, $ylo)}]
+        set hi [expr {max($hi, $yhi)}]
+    }
     dict set riser $net $rx
     set rx [expr {$rx + 1.6}]
+    set last net
+    if {$guard} {
+        lappend shields $rx
+        set rx [expr {$rx + 1.6}]
+        set last shield
+    }
+}
+foreach x $shields {lappend shieldrisers [list $x $lo $hi]}
+
+# Draw the shield tracks to the vss riser and the shield risers across them
+set xvss [dict get $riser vss]
+for {set c 0} {$c <= $nrows} {incr c} {
+    set k 0
+    foreach net $chnets($c) {
+        if {$net eq "-"} {
+            set xs {}
+            foreach j [list [expr {$k-2}] [expr {$k-1}] [expr {$k+1}] [expr {$k+2}]] {
+                set side [lindex $chnets($c) $j]
+                if {$j >= 0 && [lsearch {"" - .} $side] < 0} {lappend xs {*}[span $c $side]}
+            }
+            set t [expr {$chbase($c) + 1.0 + $k * $pitch}]
+            r metal3 [expr {[tcl::mathfunc::min {*}$xs]-0.25}] [expr {$t-0.15}] [expr {$xvss+0.25}] [expr {$t+0.15}]
+            r via3 [expr {$xvss-0.1}] [expr {$t-0.1}] [expr {$xvss+0.1}] [expr {$t+0.1}]
+            foreach shield $shieldrisers {
+                lassign $shield x ylo yhi
+                if {$t-0.15 >= $ylo && $t+0.15 <= $yhi} {
+                    r via3 [expr {$x-0.1}] [expr {$t-0.1}] [expr {$x+0.1}] [expr {$t+0.1}]
+                }
+            }
+        }
+        incr k
+    }
+}
+foreach shield $shieldrisers {
+    lassign $shield x ylo yhi
+    r metal4 [expr {$x-0.15}] $ylo [expr {$x+0.15}] $yhi
 }
 
 # Place tank devices and strap their stripes and gates
@@ -385,7 +525,8 @@ proc tap_riser {net y x {layer 3}} {
     r $via [expr {$xr-0.1}] [expr {$y-0.2}] [expr {$xr+0.1}] [expr {$y+0.2}]
 }
 
-set ax [expr {round($rx / 2.0)}]
+# Centre the tank at x = 70 um, where the right bank's switch stacks clear the first risers
+set ax 70
 set spine 60.0
 set yb [expr {$blocktop + 12.0}]
 set yv [expr {$yb + 100.0}]
