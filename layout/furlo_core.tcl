@@ -263,10 +263,10 @@ foreach info $rowinfo {
     incr i
 }
 # Order the tracks of the detector's channels by hand, with a vss shield at each - and an empty track at each .
-# The latch outputs and the comparator inputs run the length of the rows to
-# their risers, and on neighbouring tracks they coupled by tens of fF, which
-# moved the trip out of its window at the slow corner. Each of them gets a
-# shield on both sides, so both halves of a pair see the same neighbours.
+# Neighbouring tracks of the latch outputs and the comparator inputs coupled
+# by tens of fF and moved the trip out of its window at the slow corner. Each
+# of them runs between shields, so both halves of a pair see the same
+# neighbours, and the empty tracks keep the load on the latch outputs small.
 set tracks(0) {vcore p_net1 rect - ref - rect_lo -}
 set tracks(1) {tp tn vcore - rect_lo - vbase vss b_net1 b_net3 b_net5 var_bias b_net6 b_net4 b_net2}
 set tracks(5) {- . sa_o2 . - . sa_o1 . - ref - rect_lo - det_clk vcore vss d_net1 en_b sr_q sr_qb d_net8 det p_net2}
@@ -282,7 +282,7 @@ foreach c [array names tracks] {
 # Pair the comparator inputs, whose tracks run to the riser bank, and run both to the same length
 array set partner {ref rect_lo rect_lo ref}
 proc span {c net} {
-    global reach partner chnets
+    global reach partner
     set xs $reach($c,$net)
     if {[info exists partner($net)] && [info exists reach($c,$partner($net))]} {
         lappend xs {*}$reach($c,$partner($net))
@@ -368,15 +368,14 @@ proc channels {net} {
     }
     return $cs
 }
-# Run a net's tracks to a riser at x, or on to xend, draw the riser up to at least top and return its extent
-proc rise {net x top {xend ""}} {
-    if {$xend eq ""} {set xend $x}
+# Run a net's tracks to a riser at x, draw the riser up to at least top and return its extent
+proc rise {net x top} {
     set ylo 1e9
     set yhi $top
     foreach c [channels $net] {
         set xs [span $c $net]
         set t [track $c $net]
-        r metal3 [expr {min([lindex $xs 0], $x)-0.25}] [expr {$t-0.15}] [expr {max([lindex $xs end], $xend)+0.25}] [expr {$t+0.15}]
+        r metal3 [expr {min([lindex $xs 0], $x)-0.25}] [expr {$t-0.15}] [expr {max([lindex $xs end], $x)+0.25}] [expr {$t+0.15}]
         r via3 [expr {$x-0.1}] [expr {$t-0.1}] [expr {$x+0.1}] [expr {$t+0.1}]
         set ylo [expr {min($ylo, $t-0.25)}]
         set yhi [expr {max($yhi, $t+0.25)}]
@@ -385,20 +384,21 @@ proc rise {net x top {xend ""}} {
     return [list $ylo $yhi]
 }
 
-# Join the latch's nets on risers of their own in the band between its halves
-# The tracks then stay within the latch rows instead of running to the riser
-# bank, which loaded the latch so that it did not decide within the clock's
-# low phase. The risers are mirrored about a shield, with shields between them.
+# Join the latch outputs on risers of their own between its halves
+# Their tracks then stay within the two channels beside the latch row, since a
+# route to the riser bank loads the latch so that it does not decide within
+# the clock's low phase. The risers are mirrored about a shield, with shields
+# either side.
 set local {- sa_o2 - sa_o1 -}
 set riser {}
-set shieldrisers {}
+set shieldx {}
 set lo 1e9
 set hi -1e9
 set k 0
 foreach net $local {
     set x [expr {24.4 + $k * 1.2}]
     if {$net eq "-"} {
-        lappend shieldrisers [list $x]
+        lappend shieldx $x
     } else {
         lassign [rise $net $x -1e9] ylo yhi
         set lo [expr {min($lo, $ylo)}]
@@ -407,7 +407,7 @@ foreach net $local {
     }
     incr k
 }
-set shieldrisers [lmap x $shieldrisers {list $x $lo $hi}]
+set shieldrisers [lmap x $shieldx {list $x $lo $hi}]
 
 # Join the tracks of each other net on a riser at the right and carry external nets to the block top
 # A vss shield riser stands on each side of the comparator inputs' risers.
