@@ -267,8 +267,6 @@ foreach info $rowinfo {
 # by tens of fF and moved the trip out of its window at the slow corner. Each
 # of them runs between shields, so both halves of a pair see the same
 # neighbours, and the empty tracks keep the load on the latch outputs small.
-set tracks(0) {vcore p_net1 rect - ref - rect_lo -}
-set tracks(1) {tp tn vcore - rect_lo - vbase vss b_net1 b_net3 b_net5 var_bias b_net6 b_net4 b_net2}
 set tracks(5) {- . sa_o2 . - . sa_o1 . - ref - rect_lo - det_clk vcore vss d_net1 en_b sr_q sr_qb d_net8 det p_net2}
 set tracks(6) {sr_q sr_qb d_net5 d_net7 vss vcore d_net2 d_net3 d_net4 - . sa_o2 . - . sa_o1 . -}
 foreach c [array names tracks] {
@@ -410,7 +408,9 @@ foreach net $local {
 set shieldrisers [lmap x $shieldx {list $x $lo $hi}]
 
 # Join the tracks of each other net on a riser at the right and carry external nets to the block top
-# A vss shield riser stands on each side of the comparator inputs' risers.
+# A vss shield riser stands on each side of the comparator inputs' risers. The
+# five of them fill the width of four risers, so that the risers that run on
+# into the tank keep the places their extracted capacitance was taken at.
 set guarded {rect_lo ref}
 set rx [expr {$right + 1.0}]
 set shields {}
@@ -431,7 +431,7 @@ foreach net [lsort -unique [lsearch -all -inline -not -regexp [concat {*}[lmap c
     set guard [expr {[lsearch $guarded $net] >= 0}]
     if {$guard && $last ne "shield"} {
         lappend shields $rx
-        set rx [expr {$rx + 1.6}]
+        set rx [expr {$rx + 1.28}]
     }
     lassign [rise $net $rx [expr {$ext ? $blocktop : -1e9}]] ylo yhi
     if {$guard} {
@@ -439,11 +439,11 @@ foreach net [lsort -unique [lsearch -all -inline -not -regexp [concat {*}[lmap c
         set hi [expr {max($hi, $yhi)}]
     }
     dict set riser $net $rx
-    set rx [expr {$rx + 1.6}]
+    set rx [expr {$rx + ($guard ? 1.28 : 1.6)}]
     set last net
     if {$guard} {
         lappend shields $rx
-        set rx [expr {$rx + 1.6}]
+        set rx [expr {$rx + 1.28}]
         set last shield
     }
 }
