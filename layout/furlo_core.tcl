@@ -447,7 +447,13 @@ foreach net [lsort -unique [lsearch -all -inline -not -regexp [concat {*}[lmap c
         set last shield
     }
 }
-foreach x $shields {lappend shieldrisers [list $x $lo $hi]}
+# Break the shield risers where the tank's tracks in channels 1 and 2 pass, tying each piece to the vss track there
+set below [track 2 vss]
+set above [track 1 vss]
+foreach x $shields {
+    lappend shieldrisers [list $x $lo [expr {$below+0.25}]] [list $x [expr {$above-0.25}] $hi]
+    foreach t [list $below $above] {r via3 [expr {$x-0.1}] [expr {$t-0.1}] [expr {$x+0.1}] [expr {$t+0.1}]}
+}
 
 # Draw the shield tracks to the vss riser and the shield risers across them
 set xvss [dict get $riser vss]
