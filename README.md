@@ -14,13 +14,14 @@ Furlo is a 4.596 GHz local-oscillator hard macro on IHP SG13G2 for the RF chain 
 
 ## Results
 
-Every figure below comes from the schematics, simulated in ngspice at each corner by the sign-off run of `.ci/run` on a clean clone of commit bdebfe7, which took 3,610 s in all with both configurations run side by side. Its spec check ended OPEN after 3,124 s, with 14 of 20 items passed and the other six in the pending list, and its faults check passed in 394 s: the planted start-up fault leaves the core dead at every corner, and the startup row fails on it. The top bench runs the sequencer as its gate-level netlist in Icarus between kit buffers, and the sleep bench runs it as transistors (see `doc/notes/top-sequencer-runtime.md`). The drawn core is signed off on its own (see Drawn core below), but the macro's benches do not simulate its extraction yet. The sign-off run draws the detector's mismatch samples at tt only, so its ss_cold and ff_hot figures come from `signoff sim signoff/furlo.toml detector --samples 20` at those corners, run before the core's wire-load estimates were removed from its schematic. The phase-noise figures are estimates: ngspice has no periodic noise analysis, so the pnoise bench combines impulse-sensitivity transients with `.noise` densities sampled along the cycle. Rows that still stand open are listed in `signoff/pending`.
+Every figure below comes from the schematics, simulated in ngspice at each corner by the sign-off run of `.ci/run` on a clean clone of commit bdebfe7, which took 3,610 s in all with both configurations run side by side. Its spec check ended OPEN after 3,124 s, with 14 of 20 items passed and the other six in the pending list, and its faults check passed in 394 s: the planted start-up fault leaves the core dead at every corner, and the startup row fails on it. The top bench runs the sequencer as its gate-level netlist in Icarus between kit buffers, and the sleep bench runs it as transistors (see `doc/notes/top-sequencer-runtime.md`). The drawn core is signed off on its own (see Drawn core below), but the macro's benches do not simulate its extraction yet. Three rows come from the drawn core's extraction instead and name their runs: ready at ss_cold with the whole macro on it, and the drawn detector's trip. The sign-off run draws the detector's mismatch samples at tt only, so its ss_cold and ff_hot figures come from `signoff sim signoff/furlo.toml detector --samples 20` at those corners, run before the core's wire-load estimates were removed from its schematic. The phase-noise figures are estimates: ngspice has no periodic noise analysis, so the pnoise bench combines impulse-sensitivity transients with `.noise` densities sampled along the cycle. Rows that still stand open are listed in `signoff/pending`.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
 | Output frequency, code 4, 0.6 V | 4.527 to 4.665 GHz at tt, 4.2 to 5.0 GHz elsewhere | 4.622 GHz | 4.470 GHz | 4.801 GHz | top |
 | Ready after bias_en, core seeded by tank noise | 100 ns or less | 49.9 ns | 49.9 ns | 49.9 ns | top |
 | Ready after bias_en, transistor sequencer | none (printed) | 49.9 ns | 49.9 ns | 49.9 ns | sleep |
+| Ready after bias_en, drawn core's extraction | 100 ns or less |  | 49.6 ns |  | top, `corners/extracted_core.toml` |
 | Peak Vce through wake and sleep | 1.5 V or less | 0.99 V | 1.01 V | 0.95 V | top |
 | Total power after ready | 30 mW or less at tt | 20.4 mW | 15.3 mW | 25.3 mW | top |
 | vcore, lowest from bias_en to ldo_en low | within 10% of vddl | 1.174 V | 1.075 V | 1.235 V | top |
@@ -35,8 +36,12 @@ Every figure below comes from the schematics, simulated in ngspice at each corne
 | Phase noise at 1 kHz (estimate, stretch) | -50 dBc/Hz or less | -23.1 dBc/Hz | -26.7 dBc/Hz | -22.9 dBc/Hz | pnoise |
 | Figure of merit at 100 kHz (estimate) |  | -171.3 dB | -171.8 dB | -171.0 dB | pnoise |
 | Detector trip, differential tank peak, 20 mismatch samples | 100 to 300 mV | 180 to 229 mV, sigma 14.2 mV | 182 to 230 mV, sigma 13.7 mV (signoff sim) | 172 to 226 mV, sigma 15.1 mV (signoff sim) | detector |
+| Detector trip on the drawn core's extraction, nominal, and 20 mismatch samples | 100 to 300 mV | 196.0 mV; 179.6 to 225.3 mV, sigma 12.4 mV | 194.9 mV; 179.5 to 218.4 mV, sigma 11.2 mV | 198.3 mV; 178.8 to 234.1 mV, sigma 14.6 mV | detector, `corners/core_mismatch.toml` |
+| Detector trip on the drawn core's extraction, vcore 70 mV below vddl | 100 to 300 mV |  | 189.7 mV |  | detector, `signoff/furlo_core.toml` |
 | Pushing over vin 1.62 to 1.98 V | 1 MHz or less at tt | 0.05 MHz |  |  | pushing |
 | Core-rail pushing, vtune held | budget 20 MHz/V | 1.23 MHz/V |  |  | pushing |
+
+The nominal trips on the drawn core come from `signoff sim signoff/furlo_core.toml detector` on commit e676f18, and its mismatch samples from `signoff sim --samples 20 corners/core_mismatch.toml detector` (the command of `make core-mismatch`) on commit 86b4810, whose nominal trips agree with those of e676f18 within 0.05 mV. The two commits differ only in the wiring of ref and rect_lo beside the tank's tracks. The ready row on the drawn core comes from `signoff sim corners/extracted_core.toml top --corner ss_cold` on commit 86b4810, with the rest of the macro as transistors and the sequencer co-simulated as in the sign-off run. The output ran at 4.234 GHz there, 5.3% below the schematic, because the tank is not yet re-centred for its wiring (see Drawn core), and the total power was 15.3 mW.
 
 Both the top bench, which times ready, and the startup bench seed the core with noise sized from the tank's noise density (0.9 uA held 20 ps across the tank, 5.7 pA/sqrt(Hz) at 4.6 GHz) from the bias_en edge, never with a kick. The behavioural model and the sequencer's own benches and flow are not built yet.
 
@@ -79,30 +84,33 @@ The time of each bench's longest single simulation at each corner in that run is
 | ldo_loop | under 1 min | under 1 min | under 1 min |
 | pushing | 9 min |  |  |
 | core_spare (drawn core) | 27 min | 27 min | 25 min |
+| detector (drawn core), one run, seven runs side by side | 5 min | 5 min | 5 min |
 
-The crossed corners (slow and hot, fast and cold at low supply, fast and hot at low supply, and passives against transistors) are run outside CI by `make crossed`, and the first power-up from rails at zero by `make power-up`. Their results, failures included, are in `doc/corners.md`. The fine-tune spare misses at ss_bcs (16.9%, code 7), and in the power-up runs the varactor tap settles too far from its value at bias_en at ff_hot and ss_cold.
+The crossed corners (slow and hot, fast and cold at low supply, fast and hot at low supply, and passives against transistors) are run outside CI by `make crossed`, for the macro's schematics and for the drawn detector, and the first power-up from rails at zero by `make power-up`. Their results, failures included, are in `doc/corners.md`. The fine-tune spare misses at ss_bcs (16.9%, code 7), and in the power-up runs the varactor tap settles too far from its value at bias_en at ff_hot and ss_cold.
 
 The power-down current at ss_cold is the mean over the last microsecond of sleep, where the leakage is smaller than the charge still flowing back from the capacitors, so it comes out slightly negative.
 
 ## Drawn core
 
-furlo_core is drawn in Magic by `layout/furlo_core.tcl`: the HBT pair in a common-centroid row with dummies (A B B A A B B A), the varactors and coarse-bank units mirrored about the differential axis with their switches on it, the tank on TopMetal1 spines, and the detector at the foot of the spines. The tap filter stays in the core. `signoff/furlo_core.toml` signs it off on its own at the three locked corners. In the sign-off run above it gave:
+furlo_core is drawn in Magic by `layout/furlo_core.tcl`: the HBT pair in a common-centroid row with dummies (A B B A A B B A), the varactors and coarse-bank units mirrored about the differential axis with their switches on it, the tank on TopMetal1 spines, and the detector's small devices in rows below the tank, whose nets run on tracks in the channels between the rows. The latch comparator and the set-reset inputs it drives share the bottom row, NMOS at both ends and PMOS in a well in the middle, mirrored about the risers of its two outputs. The outputs and the comparator inputs run between vss shield tracks there, and the inputs to equal lengths, so that each half of a pair sees the same neighbours (see `doc/notes/detector-layout-coupling.md`). The tap filter stays in the core. `signoff/furlo_core.toml` signs it off on its own at the three locked corners, with its fine-tune spare and its detector trip on the extraction. The figures below come from `signoff run signoff/furlo_core.toml --only drc,lvs,pex,faults` and from `signoff sim signoff/furlo_core.toml` runs of the bench named in the table, on commit e676f18:
 
-| Check or row | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| DRC, the kit's KLayout deck | no violation | passed |  |  |
-| LVS, Netgen against the schematic | match | passed |  |  |
-| Core fine-tune spare on the extraction, best code | 20% or more | 39.3% | -40.8% (open) | 40.5% |
-| Extracted wiring on tp, tn | 200 fF or less | 138.1 fF, 155.7 fF |  |  |
-| Planted layout fault (a missing TopVia1 under c3) | caught by LVS | caught |  |  |
+| Check or row | Limit | tt | ss_cold | ff_hot | Run |
+|---|---|---|---|---|---|
+| DRC, the kit's KLayout deck | no violation | passed |  |  | signoff run |
+| LVS, Netgen against the schematic | match | passed |  |  | signoff run |
+| Core fine-tune spare on the extraction, best code | 20% or more | 39.2% | -40.8% (open) | 40.7% | core_spare |
+| Extracted wiring on tp, tn | 200 fF or less | 138.1 fF, 155.7 fF |  |  | tank_wiring |
+| Detector trip on the extraction, nominal | 100 to 300 mV | 196.0 mV | 194.9 mV | 198.3 mV | detector |
+| Detector trip on the extraction, vcore 70 mV below vddl | 100 to 300 mV |  | 189.7 mV |  | detector |
+| Planted layout fault (a missing TopVia1 under c3) | caught by LVS | caught |  |  | signoff run |
 
-The area is 330 by 590 um (0.121 mm²). The configuration ended SIGNOFF OPEN, with the ss_cold spare in the pending list.
+The bounding box is 207 by 614 um (0.127 mm²). The sign-off run checks the drawn detector at nominal only, because its 20 mismatch samples on the extraction take about 100 minutes of one core a corner and CI is at its hour. `make core-mismatch` draws them at the three corners outside CI, and their spread is in the results table above. The ss_cold spare stands in the pending list.
 
 ![furlo_core layout](doc/plots/furlo_core_layout.png)
 
 The plot is drawn by `doc/plots/plot_core_layout.py` from `build/layout/furlo_core.gds`.
 
-On its extraction every coarse code runs about 4.5% below the schematic, because the routing, the varactor gate nodes and the bank switches' fingers add about 9% to the tank capacitance. The macro's benches therefore still simulate the schematic, and the core is to be re-centred in both views before they move onto the extraction. Three attempts with a smaller tp-tn capacitor showed that the coarse bank needs more range first, because function_tt holds code 4 at the centre while the corners need the whole bank on either side of it (see `doc/notes/core-layout-frequency-shift.md`).
+On its extraction every coarse code runs about 4.5% below the schematic, because the routing, the varactor gate nodes and the bank switches' fingers add about 9% to the tank capacitance. The macro's benches therefore still simulate the schematic, and the core is to be re-centred in both views before they move onto the extraction. Three attempts with a smaller tp-tn capacitor showed that the coarse bank needs more range first, because function_tt holds code 4 at the centre while the corners need the whole bank on either side of it (see `doc/notes/core-layout-frequency-shift.md`). On the extracted core the fine-tune spare also fails at ss_hot, as at ss_cold: `signoff sim corners/crossed_core.toml core_spare --corner ss_hot` gave -42.2% on commit 5ff626e, whose tank nodes carried up to 1 fF more wiring than now.
 
 ## Ports
 
@@ -111,10 +119,10 @@ On its extraction every coarse code runs about 4.5% below the schematic, because
 | vin | supply | 1.62 to 1.98 V | LDO input |
 | vddl | supply | 1.14 to 1.26 V | Always-on logic rail, the LDO reference and the core's base bias; 3.75 nV/sqrt(Hz) or less at 100 kHz |
 | vss | ground | 0 V | |
-| vcore | supply output | follows vddl | Core rail, the return of the output load |
+| vcore | supply output | follows vddl | Core rail, the return of the output load. Connect nothing to vcore but the output load. A decoupling capacitor there takes the LDO's phase margin below the specification's 45 degrees. |
 | iref | input | 20 uA into the pin | Reference current, shunted to vss in sleep |
 | clk | input | vddl | 100 MHz clock, running in sleep too |
-| rst_n | input | vddl | Asynchronous reset, active low |
+| rst_n | input | vddl | Asynchronous reset, active low. Hold it low for at least 2 us after vin and vddl are up, because the reset also charges the LDO's reference filter. |
 | en | input | vddl | Wake request, asynchronous |
 | code2, code1, code0 | input | vddl | Coarse code, code 0 is the highest frequency |
 | vtune | input | 0.2 to 1.0 V | Fine tune, from a 1 kohm source |
@@ -138,7 +146,7 @@ Run the tests of the measurement code:
 
     make test
 
-The leaf schematics are drawn in xschem, with each device's size and the reason for it beside the device. furlo_core is drawn as four sheets (the HBT pair and feedback, the coarse bank, the varactors and their bias, and the detector), and its layout follows them. `layout/furlo_core.tcl` draws it in Magic with the kit's device generators and the kit's npn13G2 cells, and `signoff/furlo_core.toml` holds it to the kit's KLayout DRC, an LVS match in Netgen and the core's fine-tune spare on its extraction. MOS junction areas are left to the kit's models, which compute them from w and ng for a schematic. `make` alone netlists the xschem leaf cells into `build/netlist/`, synthesises the sequencer into `build/seq/furlo_seq.spice`, compiles its gate-level netlist for co-simulation into `build/seq/furlo_seq.vvp` and draws the core into `build/layout/furlo_core.gds`. `make signoff` runs `signoff run signoff/furlo.toml`, whose spec check took 65 minutes on 8 cores in the run above, followed by 9 minutes for the planted fault. `make crossed` runs the crossed corners, and `make power-up` the first power-up from rails at zero at three corners (doc/corners.md). `sim/ngsim` runs a deck by hand with the kit's OSDI models.
+The leaf schematics are drawn in xschem, with each device's size and the reason for it beside the device. furlo_core is drawn as four sheets (the HBT pair and feedback, the coarse bank, the varactors and their bias, and the detector), and its layout follows them. `layout/furlo_core.tcl` draws it in Magic with the kit's device generators and the kit's npn13G2 cells, and `signoff/furlo_core.toml` holds it to the kit's KLayout DRC, an LVS match in Netgen, and the core's fine-tune spare and detector trip on its extraction. MOS junction areas are left to the kit's models, which compute them from w and ng for a schematic. `make` alone netlists the xschem leaf cells into `build/netlist/`, synthesises the sequencer into `build/seq/furlo_seq.spice`, compiles its gate-level netlist for co-simulation into `build/seq/furlo_seq.vvp` and draws the core into `build/layout/furlo_core.gds`. `make signoff` runs `signoff run signoff/furlo.toml`, whose spec check took 65 minutes on 8 cores in the run above, followed by 9 minutes for the planted fault. `make crossed` runs the crossed corners, `make core-mismatch` the drawn detector's 20 mismatch samples at the three locked corners, and `make power-up` the first power-up from rails at zero at three corners (doc/corners.md). `corners/extracted_core.toml` runs any bench of the macro on the drawn core's extraction by hand, for example `signoff sim corners/extracted_core.toml top --corner ss_cold`. `sim/ngsim` runs a deck by hand with the kit's OSDI models.
 
 Every package named here was served.
 
@@ -153,6 +161,6 @@ Every package named here was served.
 | benches | ngspice decks of the sign-off benches |
 | furlo | Measurement code the benches use |
 | signoff | Sign-off configurations of the macro and of the drawn core, the locked limits and the open items |
-| corners | The crossed corners, run outside CI |
+| corners | The crossed corners, the drawn detector's mismatch samples, the power-up runs and the macro on the drawn core, run outside CI |
 | doc | Design review, crossed-corner results, notes on design failures, and plots with the script that draws them |
 | tests | Tests of the measurement and phase-noise code |

@@ -1,6 +1,6 @@
 # Crossed corners and power-up
 
-The locked corners put slow transistors with slow passives at the cold, low-supply end and fast with fast at the hot, high-supply end. The crossed corners below pair the ends the other ways. They are defined in `corners/crossed.toml`, which includes the sign-off configuration, and `make crossed` runs the shortest bench of each block at all of them outside CI: ldo_loop for the LDO, startup for the bias, core and LDO together, tuning for the bank, varactors and buffer, and detector (its nominal run, with no mismatch samples) for the detector. The sequencer is logic, so it is not run here.
+The locked corners put slow transistors with slow passives at the cold, low-supply end and fast with fast at the hot, high-supply end. The crossed corners below pair the ends the other ways. They are defined in `corners/crossed_corners.toml`, which `corners/crossed.toml` adds to the sign-off configuration and `corners/crossed_core.toml` to the drawn core's, and `make crossed` runs the shortest bench of each block at all of them outside CI: ldo_loop for the LDO, startup for the bias, core and LDO together, tuning for the bank, varactors and buffer, and detector (its nominal run, with no mismatch samples) for the detector, on the schematics and on the drawn core's extraction. The sequencer is logic, so it is not run here.
 
 | Corner | MOS | res, cap, hbt | vin | vddl | Temperature |
 |---|---|---|---|---|---|
@@ -26,6 +26,8 @@ The LDO figures come from `signoff sim -j 2 corners/crossed.toml ldo_loop` on th
 
 The limits are those of the specification's rows: 45 degrees or more, 50 ns or less, 20% or more, -5 dBm or more and 1.5 V or less. The start-up figures at ff_hot_low, ss_bcs and ff_wcs come from `signoff sim -j 3 corners/crossed.toml startup --corner ff_hot_low,ss_bcs,ff_wcs` on the schematics of commit ac350da. Those already hold the bias line on thick-oxide legs with its delayed release, which the start-up figures of the other two crossings predate.
 
+On the extracted core the fine-tune spare also fails at ss_hot, as at ss_cold. The spare above is the schematic's. `signoff sim corners/crossed_core.toml core_spare --corner ss_hot` gave -42.2% on the drawn core of commit 5ff626e, whose tank nodes carried up to 1 fF more wiring than now, because code 0 tops out at 4.536 GHz there.
+
 The detector figures come from `signoff sim -j 2 --samples 0 corners/crossed.toml detector` on the schematics of commit 64fb846 (the detector clock held high while bias_en is low, the bench fed from the LDO on vin), before the core was drawn. The row's window is 100 to 300 mV.
 
 | Corner | Detector trip, nominal |
@@ -36,13 +38,24 @@ The detector figures come from `signoff sim -j 2 --samples 0 corners/crossed.tom
 | ss_bcs | 167.6 mV |
 | ff_wcs | 226.0 mV |
 
+The drawn detector's figures come from `signoff sim --samples 0 --at vcore_drop=0 corners/crossed_core.toml detector` on the extraction of commit e676f18, with the core rail held at vddl. At the five crossings above they lie within 3.5 mV of the schematic figures, which came from the macro's detector deck. The row at ss_hot with vddl at 1.26 V adds `--at vddl=1.26`.
+
+| Corner | Drawn detector trip, nominal |
+|---|---|
+| ss_hot | 223.7 mV |
+| ss_hot, vddl 1.26 V | 233.0 mV |
+| ff_cold_low | 158.6 mV |
+| ff_hot_low | 187.7 mV |
+| ss_bcs | 169.1 mV |
+| ff_wcs | 226.8 mV |
+
 ## Failures
 
 The fine-tune spare misses at ss_bcs. Slow transistors with the smallest capacitors, at -10 C, put every code above the corners that the bank was centred for: code 7, the lowest, covers 4.566 to 4.744 GHz, so 4.596 GHz sits only 16.9% of the range from its low end. The bank reaches down far enough at every locked corner (31.8% at ff_hot), but not with the fast capacitors at the cold end, where the HBT and MOS capacitances are smallest too. It is listed in `signoff/pending` as `crossed_ss_bcs_tuning_spare`. A lower centre would mend it at the cost of the slow side (code 2 keeps 48% at ss_hot), or an eighth step at the slow end of the bank.
 
 ## Power-up runs
 
-The top testbench starts from a converged operating point, so the first power-up from rails at zero has a testbench of its own. `make power-up` runs it at tt, ss_cold and ff_hot outside CI, through `corners/power_up.toml`, which includes the sign-off configuration. vin and vddl rise together from zero in 500 ns, and the reference current and the clock, reset, enable, code and tune sources scale with the rail, as logic on vddl would. rst_n is held low until 2 us and en rises 30 ns after it. The analog blocks are transistors and the sequencer runs as its gate-level netlist in Icarus between kit buffers on vddl, as in the top testbench. The start-up noise source is that of the top testbench, and the step pacer holds the step from just before bias_en to the end of the run, so that both frequency windows are integrated with the same step. Code 4 and 0.6 V of tune are used.
+The top testbench starts from a converged operating point, so the first power-up from rails at zero has a testbench of its own. `make power-up` runs it at tt, ss_cold and ff_hot outside CI, through `corners/power_up.toml`, which includes the sign-off configuration. vin and vddl rise together from zero in 500 ns, and the reference current and the clock, reset, enable, code and tune sources scale with the rail, as logic on vddl would. rst_n is held low until 2 us, the shortest hold that the rst_n row of the README's ports table allows, and en rises 30 ns after it. The analog blocks are transistors and the sequencer runs as its gate-level netlist in Icarus between kit buffers on vddl, as in the top testbench. The start-up noise source is that of the top testbench, and the step pacer holds the step from just before bias_en to the end of the run, so that both frequency windows are integrated with the same step. Code 4 and 0.6 V of tune are used.
 
 The run stops 400 ns after ready. A run at that length took 31 minutes at tt, 29 at ss_cold and 34 at ff_hot, two at a time on a machine shared with other runs, so an awake time of 1 us would have taken over an hour a corner. The line's delayed release (about 100 to 140 ns after bias_en) falls inside the run.
 

@@ -11,4 +11,4 @@ Removing the bridge alone showed the second half of the cause. The first attempt
 The second attempt gave the latch outputs and the input pair's drains risers of their own just right of the rows, so their tracks stopped there. That brought the outputs to 55 fF and the drains to 36 fF, and the trip to 235 to 238 mV at the three corners, but 298.5 mV at ss_hot. With the extracted capacitances of those four nets scaled by 0.5 and by 0.2 in the same ss_hot run, the coarse staircase tripped between 330 and 360 mV and between 300 and 330 mV of drive, against 390 and 420 mV unscaled, so the remaining load on the latch set the excess. Two separate latch rows, PMOS above NMOS, left the outputs at 45 fF, because their risers still crossed three channels, and were not simulated.
 
 ## Fix
-The latch comparator and the four set-reset devices it drives share one row at the bottom of the block, NMOS at both ends and PMOS in a well in the middle, mirrored about the risers of sa_o1 and sa_o2. Gates and drains then meet in the two channels either side of that row, so both risers span one row. The tracks of the latch outputs and of ref and rect_lo have vss shields on both sides (with an empty track between shield and output), the input pair's drains stay within the row, and ref and rect_lo run to equal lengths with shield risers either side of theirs. The extraction gives sa_o1 and sa_o2 19.4 and 19.9 fF, 0.10 fF between them, ref and rect_lo 0.4 and 0.5 fF to the latch (one output each) and 0.8 fF to each other, and the input pair's drains 11.8 and 11.7 fF. The same bench trips at 198.9, 196.7 and 198.7 mV at tt, ss_cold and ff_hot with vcore at vddl, at 188.9 mV at ss_cold with vcore 70 mV low, at 225.3 mV at ss_hot and at 159.0 mV at ff_cold_low, within a few mV of the schematic.
+The latch comparator and the four set-reset devices it drives share one row at the bottom of the block, NMOS at both ends and PMOS in a well in the middle, mirrored about the risers of sa_o1 and sa_o2. Gates and drains then meet in the two channels either side of that row, so both risers span one row. In those two channels the tracks of the latch outputs and of ref and rect_lo have vss shields on both sides (with an empty track between shield and output), the input pair's drains stay within the row, and ref and rect_lo run to equal lengths with shield risers either side of theirs, broken where tp, tn and the varactor nodes cross them. The upper channels keep their former order and every riser that runs on into the tank keeps its place, so tp, tn, var_p and var_n carry within 0.02 fF of what they did on the former layout. There ref and rect_lo keep their former couplings to the quiet nets beside them, the base-switch node (11.7 and 12.3 fF), vbase (13.1 fF, rect_lo) and rect (4.0 fF, ref). The extraction gives sa_o1 and sa_o2 19.4 and 19.9 fF, 0.10 fF between them, ref and rect_lo 0.4 and 0.5 fF to the latch (one output each) and 2.8 fF to each other, and the input pair's drains 11.8 and 11.7 fF. On commit e676f18 the same bench trips at 196.0, 194.9 and 198.3 mV at tt, ss_cold and ff_hot with vcore at vddl, at 189.7 mV at ss_cold with vcore 70 mV low, between 158.6 and 226.8 mV at the five crossed corners, within 3.5 mV of the schematic there, and at 233.0 mV at ss_hot with vddl at 1.26 V. Its 20 mismatch samples, on the extraction of commit 86b4810 (nominal trips within 0.05 mV of e676f18), span 179.6 to 225.3 mV at tt, 179.5 to 218.4 mV at ss_cold and 178.8 to 234.1 mV at ff_hot.
