@@ -104,7 +104,7 @@ furlo_core is drawn in Magic by `layout/furlo_core.tcl`: the HBT pair in a commo
 | Detector trip on the extraction, vcore 70 mV below vddl | 100 to 300 mV |  | 189.7 mV |  | detector |
 | Planted layout fault (a missing TopVia1 under c3) | caught by LVS | caught |  |  | signoff run |
 
-The bounding box is 207 by 614 um (0.127 mm²). The sign-off run checks the drawn detector at nominal only, because its 20 mismatch samples on the extraction take about 100 minutes of one core a corner and CI is at its hour. `make core-mismatch` draws them at the three corners outside CI, and their spread is in the results table above. The ss_cold spare stands in the pending list.
+The bounding box is 207 by 614 um (0.127 mm²). The sign-off run checks the drawn detector at nominal only, because its 20 mismatch samples on the extraction take about 100 minutes of one core a corner and CI is at its hour. `make core-mismatch` draws them at the three corners outside CI, and their spread is in the results table above. The ss_cold spare stands in the pending list. `.ci/run` on a clean clone of commit 7dd126a gave the same figures for this configuration, which ended SIGNOFF OPEN with only that row open. That whole run took 4,462 s, over the hour that CI aims at: the macro's configuration, run beside this one, ended SIGNOFF OPEN as before, with its spec check in 3,894 s and its faults check in 491 s.
 
 ![furlo_core layout](doc/plots/furlo_core_layout.png)
 
