@@ -10,12 +10,7 @@ iiref 0 iref 20u
 riref iref 0 10meg
 
 * Clock, reset and wake request
-vclk clk_src 0 pulse(0 {vddl} 2n 200p 200p 4.8n 10n)
-rclk clk_src clk 50
-vrst rst_src 0 pwl(0 0 20n 0 20.2n {vddl})
-rrst rst_src rst_n 50
-ven en_src 0 pwl(0 0 {t_en} 0 {t_en+0.2n} {vddl} {t_off} {vddl} {t_off+0.2n} 0)
-ren en_src en 50
+.include wake_inputs.inc
 
 * Code 4 and 0.6 V tune
 vcode2 code2_src 0 {vddl}

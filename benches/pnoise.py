@@ -3,7 +3,6 @@
 
 import math
 import os
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -16,8 +15,8 @@ sys.path.insert(0, str(ROOT))
 from furlo import measure, pnoise  # noqa: E402
 from furlo.post import LIVE_FLOOR_V  # noqa: E402
 from furlo.measure import MeasurementError  # noqa: E402
+from furlo.ngspice import fill, say, simulate  # noqa: E402
 
-BENCHES = ROOT / "benches"
 OFFSETS = {"100k": 100e3, "1k": 1e3}
 FLICKER_FLOOR = 10e6
 PHASES = 16
@@ -46,39 +45,9 @@ IMPULSES = {
 }
 FLICKER_NODES = ("tp", "tn", "tail_p", "tail_n")
 
-FATAL = ("Error", "error:", "aborted", "interrupted", "Timestep too small", "timestep too small", "doAnalyses")
-
-
-def say(text):
-    print(text, flush=True)
-
-
-def fill(template, **values):
-    text = (BENCHES / template).read_text()
-    for key, value in values.items():
-        text = text.replace(f"@{key}@", str(value))
-    if "@" in text:
-        leftover = text[text.index("@"):][:40]
-        raise MeasurementError(f"{template}: unfilled field near {leftover!r}")
-    return text
-
 
 def copy(name, vcore_step=0.0, tune_step=0.0):
     return fill("pnoise_copy.sp", copy=name, vcore_step=vcore_step, tune_step=tune_step)
-
-
-def simulate(folder, name, deck, label):
-    path = folder / f"{name}.sp"
-    path.write_text(deck)
-    say(f"{label}: running {path.name}")
-    start = time.monotonic()
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
-    fatal = [line for line in log.splitlines() if any(mark in line for mark in FATAL) and "OSDI(debug)" not in line]
-    if result.returncode != 0 or fatal:
-        raise MeasurementError(f"{path.name} failed (exit {result.returncode}): {fatal[:3]}")
-    say(f"{label}: {time.monotonic() - start:.0f} s")
 
 
 # Netlist hierarchy

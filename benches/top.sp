@@ -6,7 +6,7 @@ Furlo whole macro from sleep through ready and back to sleep
 
 * Analog blocks as transistors and the sequencer as its gate-level netlist,
 * because the transistor netlist of its cells costs nine tenths of the run
-* time; the sleep bench keeps the transistor sequencer
+* time; the sleep bench runs the transistor sequencer on its own
 xdut vin vddl 0 vcore iref rst_n code2 code1 code0 vtune outp outn det ref_en ldo_en bias_en det_clk furlo_analog
 xseq clk rst_n en det ref_en ldo_en bias_en det_clk ready fault vddl 0 furlo_seq_logic
 

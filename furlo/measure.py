@@ -148,6 +148,30 @@ def edge_time(time, value, level, rising=True, start=0.0, stop=None):
     return float(found[0])
 
 
+def replay_pwl(time, value, level, high, ramp):
+    """A logic waveform as PWL points (time, volts) that switch between 0 and high.
+
+    Each crossing of level becomes a ramp of the given length centred on the
+    crossing, so a copy of the waveform can drive another run.
+    """
+    time, value = _window(time, value, -np.inf, None)
+    if ramp <= 0:
+        raise MeasurementError("the ramp must be longer than zero")
+    rises = crossings(time, value, level, True)
+    falls = crossings(time, value, level, False)
+    edges = sorted([(float(edge), high) for edge in rises] + [(float(edge), 0.0) for edge in falls])
+    state = high if value[0] > level else 0.0
+    points = [(float(time[0]), state)]
+    for edge, after in edges:
+        if edge - ramp / 2 <= points[-1][0]:
+            raise MeasurementError(f"edges closer than the {ramp:g} s ramp near {edge:g} s")
+        points += [(edge - ramp / 2, state), (edge + ramp / 2, after)]
+        state = after
+    if time[-1] > points[-1][0]:
+        points.append((float(time[-1]), state))
+    return points
+
+
 def envelope_time(time, value, freq, fraction, final, start=0.0):
     """The first time after start at which the cycle-by-cycle peak reaches fraction of final."""
     time, value = _window(time, value, start, None)

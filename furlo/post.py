@@ -205,21 +205,57 @@ def tank_wiring(folder):
         print(f"{net}_wiring_ff = {measure.wiring_capacitance(text, 'furlo_core', net) * 1e15:.2f}")
 
 
-def sleep(folder):
-    data = measure.read_wrdata(folder / "sleep.dat", ["vin", "vddl", "i_vin", "i_vddl", "ready", "ref_en", "en", "bias_en"])
+# Vectors of the two sleep runs: the analog blocks with the sequencer as
+# logic, and the transistor sequencer alone, driven by the first run's det
+SLEEP_MACRO_VECTORS = {"vin": "v(vin)", "vddl": "v(vddl)", "i_vin": "i(vvin)", "i_vddl": "i(vvddl)", "en": "v(en)",
+                       "ref_en": "v(ref_en)", "bias_en": "v(bias_en)", "ready": "v(ready)", "fault": "v(fault)",
+                       "det": "v(det)", "i_pin_ref": "i(vpin_ref)", "i_pin_ldo": "i(vpin_ldo)",
+                       "i_pin_bias": "i(vpin_bias)", "i_pin_det_clk": "i(vpin_det_clk)"}
+SLEEP_PINS = ("i_pin_ref", "i_pin_ldo", "i_pin_bias", "i_pin_det_clk")
+SLEEP_SEQ_VECTORS = {"vddl": "v(vddl)", "i_vddl": "i(vvddl)", "en": "v(en)", "ref_en": "v(ref_en)",
+                     "bias_en": "v(bias_en)", "ready": "v(ready)", "fault": "v(fault)"}
+
+# Window of sleep over which the current is averaged
+SLEEP_WINDOW_S = 1e-6
+
+# The transistor sequencer must follow the analog run within one clk period
+SEQUENCER_AGREEMENT_S = 10e-9
+
+
+def wake_and_sleep(data, run):
+    """bias_en and ready edges of one sleep run, which must reach ready, never fault, and sleep for the window."""
     time = data["time"]
     half = 0.5 * float(np.median(data["vddl"]))
     t_bias = measure.edge_time(time, data["bias_en"], half, rising=True)
     t_ready = measure.edge_time(time, data["ready"], half, rising=True, start=t_bias)
     t_off = measure.edge_time(time, data["en"], half, rising=False)
     t_asleep = measure.edge_time(time, data["ref_en"], half, rising=False, start=t_off)
-    window = (time[-1] - 1e-6, time[-1])
+    window = (time[-1] - SLEEP_WINDOW_S, time[-1])
     if t_ready > t_off or window[0] < t_asleep:
-        raise measure.MeasurementError("the run did not reach ready before sleeping, or slept for less than 1 us")
-    current = -(data["i_vin"] + data["i_vddl"])
-    print(f"ready at {t_ready * 1e9:.1f} ns, asleep at {t_asleep * 1e9:.1f} ns")
-    print(f"t_ready_ns = {(t_ready - t_bias) * 1e9:.3f}")
-    print(f"i_pd_ua = {mean_over(time, current, *window) * 1e6:.4f}")
+        raise measure.MeasurementError(f"the {run} did not reach ready before sleeping, or slept for less than 1 us")
+    if float(np.max(data["fault"])) > half:
+        raise measure.MeasurementError(f"fault rose in the {run}")
+    print(f"{run}: bias_en at {t_bias * 1e9:.1f} ns, ready at {t_ready * 1e9:.1f} ns, asleep at {t_asleep * 1e9:.1f} ns")
+    return t_bias, t_ready, window
+
+
+def sleep(folder):
+    macro = measure.read_wrdata(folder / "sleep_macro.dat", list(SLEEP_MACRO_VECTORS))
+    logic = measure.read_wrdata(folder / "sleep_seq.dat", list(SLEEP_SEQ_VECTORS))
+    t_bias, t_ready, window = wake_and_sleep(macro, "analog run")
+    seq_bias, seq_ready, seq_window = wake_and_sleep(logic, "sequencer run")
+    if abs(seq_bias - t_bias) > SEQUENCER_AGREEMENT_S or abs(seq_ready - t_ready) > SEQUENCER_AGREEMENT_S:
+        raise measure.MeasurementError("the transistor sequencer did not follow the analog run within one clk period")
+
+    # Add the transistor sequencer's logic-rail current to both rails of the
+    # analog run, and what its high outputs source into the analog blocks
+    analog = mean_over(macro["time"], -(macro["i_vin"] + macro["i_vddl"]), *window)
+    sourced = sum(max(0.0, mean_over(macro["time"], macro[pin], *window)) for pin in SLEEP_PINS)
+    sequencer = mean_over(logic["time"], -logic["i_vddl"], *seq_window)
+    print(f"asleep: analog blocks {analog * 1e6:.4f} uA, transistor sequencer {sequencer * 1e6:.4f} uA, "
+          f"sourced by its outputs {sourced * 1e6:.4f} uA")
+    print(f"t_ready_ns = {(seq_ready - seq_bias) * 1e9:.3f}")
+    print(f"i_pd_ua = {(analog + sourced + sequencer) * 1e6:.4f}")
 
 
 def pushing(folder):

@@ -95,6 +95,28 @@ def test_edge_direction():
     assert measure.edge_time(time, pulse, 0.6, rising=False) == pytest.approx(6e-9, abs=0.05e-9)
 
 
+def test_replay_of_a_logic_waveform():
+    print("pulse replayed as PWL points, starting low and starting high")
+    time = np.linspace(0, 10e-9, 10001)
+    pulse = np.where((time > 2e-9) & (time < 6e-9), 1.2, 0.0)
+    points = measure.replay_pwl(time, pulse, 0.6, 1.2, 0.1e-9)
+    assert [volts for _, volts in points] == [0.0, 0.0, 1.2, 1.2, 0.0, 0.0]
+    assert points[1][0] == pytest.approx(1.95e-9, abs=2e-12)
+    assert points[2][0] == pytest.approx(2.05e-9, abs=2e-12)
+    assert points[4][0] == pytest.approx(6.05e-9, abs=2e-12)
+    assert points[-1][0] == pytest.approx(10e-9)
+    inverted = measure.replay_pwl(time, 1.2 - pulse, 0.6, 1.2, 0.1e-9)
+    assert [volts for _, volts in inverted] == [1.2, 1.2, 0.0, 0.0, 1.2, 1.2]
+
+
+def test_replay_without_edges_and_with_a_glitch():
+    time = np.linspace(0, 10e-9, 10001)
+    assert measure.replay_pwl(time, np.zeros_like(time), 0.6, 1.2, 0.1e-9) == [(0.0, 0.0), (10e-9, 0.0)]
+    glitch = np.where((time > 2e-9) & (time < 2.05e-9), 1.2, 0.0)
+    with pytest.raises(measure.MeasurementError):
+        measure.replay_pwl(time, glitch, 0.6, 1.2, 0.1e-9)
+
+
 def test_edge_missing_fails():
     time = np.linspace(0, 10e-9, 101)
     with pytest.raises(measure.MeasurementError):

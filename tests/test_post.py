@@ -336,41 +336,77 @@ def test_tank_wiring_reads_the_netlist(tmp_path, monkeypatch, capsys):
 
 # Sleep current after a full wake
 
-SLEEP_VECTORS = ["vin", "vddl", "i_vin", "i_vddl", "ready", "ref_en", "en", "bias_en"]
-
-
-def write_sleep(path, ready_at=920e-9):
+def write_sleep(folder, ready_at=920e-9, seq_ready_at=None, fault_at=None, analog_ua=0.7, sequencer_ua=0.2,
+                pin_ua=(0.0, 0.0, 0.0, 0.0)):
+    """The two sleep runs: both wake, reach ready and sleep; the analog rails, the sequencer's rail and its outputs leak."""
     time = np.linspace(0, 3e-6, 30001)
     step = lambda start, stop=np.inf: np.where((time >= start) & (time < stop), 1.2, 0.0)
-    nodes = {
-        "vin": np.full_like(time, 1.8),
+    common = {
         "vddl": np.full_like(time, 1.2),
-        "i_vin": np.where(time > 2e-6, -0.7e-6, -10e-3),
-        "i_vddl": np.where(time > 2e-6, -0.2e-6, -50e-6),
-        "ready": step(ready_at, 950e-9),
-        "ref_en": step(70e-9, 990e-9),
         "en": step(50e-9, 945e-9),
+        "ref_en": step(70e-9, 990e-9),
         "bias_en": step(870e-9, 960e-9),
+        "fault": step(fault_at) if fault_at else np.zeros_like(time),
     }
-    columns(path, time, nodes, SLEEP_VECTORS)
+    macro = dict(common, vin=np.full_like(time, 1.8), ready=step(ready_at, 950e-9), det=step(905e-9, 975e-9),
+                 i_vin=np.where(time > 2e-6, -0.5 * analog_ua * 1e-6, -10e-3),
+                 i_vddl=np.where(time > 2e-6, -0.5 * analog_ua * 1e-6, -50e-6))
+    for pin, current in zip(post.SLEEP_PINS, pin_ua):
+        macro[pin] = np.where(time > 2e-6, current * 1e-6, 1e-6)
+    logic = dict(common, ready=step(seq_ready_at or ready_at, 950e-9),
+                 i_vddl=np.where(time > 2e-6, -sequencer_ua * 1e-6, -20e-6))
+    columns(folder / "sleep_macro.dat", time, macro, list(post.SLEEP_MACRO_VECTORS))
+    columns(folder / "sleep_seq.dat", time, logic, list(post.SLEEP_SEQ_VECTORS))
 
 
 def test_sleep_current_and_ready(tmp_path, capsys):
-    print("sleep current after a wake with ready 50 ns after bias_en")
-    write_sleep(tmp_path / "sleep.dat")
+    print("sleep current of both runs after a wake with ready 50 ns after bias_en")
+    write_sleep(tmp_path, analog_ua=0.7, sequencer_ua=0.2)
     post.sleep(tmp_path)
     figures = printed_figures(capsys.readouterr().out)
     assert figures["i_pd_ua"] == pytest.approx(0.9, rel=1e-3)
     assert figures["t_ready_ns"] == pytest.approx(50.0, abs=0.2)
 
 
+def test_sleep_counts_each_run_once(tmp_path, capsys):
+    print("unequal shares of the two runs, both ways round")
+    for analog, sequencer in ((0.1, 1.3), (1.3, 0.1)):
+        write_sleep(tmp_path, analog_ua=analog, sequencer_ua=sequencer)
+        post.sleep(tmp_path)
+        assert printed_figures(capsys.readouterr().out)["i_pd_ua"] == pytest.approx(1.4, rel=1e-3)
+
+
+def test_sleep_counts_current_sourced_by_high_outputs(tmp_path, capsys):
+    print("a high output sourcing 0.3 uA into the analog blocks, a low one sinking 0.2 uA")
+    write_sleep(tmp_path, analog_ua=0.7, sequencer_ua=0.2, pin_ua=(0.0, -0.2, 0.0, 0.3))
+    post.sleep(tmp_path)
+    assert printed_figures(capsys.readouterr().out)["i_pd_ua"] == pytest.approx(1.2, rel=1e-3)
+
+
 def test_sleep_without_ready_fails(tmp_path):
-    write_sleep(tmp_path / "sleep.dat", ready_at=5e-6)
+    write_sleep(tmp_path, ready_at=5e-6)
     with pytest.raises(measure.MeasurementError):
         post.sleep(tmp_path)
 
 
-def test_sleep_garbled_fails(tmp_path):
-    (tmp_path / "sleep.dat").write_text("0 1\n1 2\n")
+def test_sleep_with_fault_fails(tmp_path):
+    write_sleep(tmp_path, fault_at=1.2e-6)
+    with pytest.raises(measure.MeasurementError, match="fault"):
+        post.sleep(tmp_path)
+
+
+def test_sleep_sequencer_out_of_step_fails(tmp_path):
+    print("transistor sequencer raising ready two clk periods after the analog run")
+    write_sleep(tmp_path, seq_ready_at=940e-9)
+    with pytest.raises(measure.MeasurementError, match="follow"):
+        post.sleep(tmp_path)
+
+
+def test_sleep_garbled_or_missing_fails(tmp_path):
+    write_sleep(tmp_path)
+    (tmp_path / "sleep_seq.dat").write_text("0 1\n1 2\n")
     with pytest.raises(measure.MeasurementError):
+        post.sleep(tmp_path)
+    (tmp_path / "sleep_seq.dat").unlink()
+    with pytest.raises(measure.MeasurementError, match="missing"):
         post.sleep(tmp_path)

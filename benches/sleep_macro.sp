@@ -1,0 +1,32 @@
+Furlo power-down current after a full wake, analog blocks
+.include @header@
+.include @netlist@
+.include @root@/spice/furlo.spice
+.param t_en=50n t_off=945n t_pace=860n pace_freq=12g t_pace_end=975n
+.include @root@/benches/macro.inc
+
+* Analog blocks as transistors, and the sequencer as its gate-level netlist
+* on a rail of its own, so that the current of its kit buffers stays out of
+* the figure. The transistor sequencer's current comes from the second run.
+xdut vin vddl 0 vcore iref rst_n code2 code1 code0 vtune outp outn det ref_en ldo_en bias_en det_clk furlo_analog
+vvlogic vlogic 0 {vddl}
+xseq clk rst_n en det ref_logic ldo_logic bias_logic det_clk_logic ready fault vlogic 0 furlo_seq_logic
+
+* Sense what each sequencer output sources into the analog blocks, because
+* a high output draws that current from vddl in the macro
+vpin_ref ref_logic ref_en 0
+vpin_ldo ldo_logic ldo_en 0
+vpin_bias bias_logic bias_en 0
+vpin_det_clk det_clk_logic det_clk 0
+
+* KLU solves this large netlist faster than the default sparse solver
+.options klu
+
+.control
+set num_threads=1
+set vectors = ( @vectors@ )
+save $vectors
+tran 1n 3000n
+wrdata sleep_macro.dat $vectors
+.endc
+.end
