@@ -4,7 +4,6 @@
 import math
 import os
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
@@ -15,7 +14,7 @@ sys.path.insert(0, str(ROOT))
 from furlo import measure, pnoise  # noqa: E402
 from furlo.post import LIVE_FLOOR_V  # noqa: E402
 from furlo.measure import MeasurementError  # noqa: E402
-from furlo.ngspice import fill, say, simulate  # noqa: E402
+from furlo.ngspice import command_bench, fill, say, simulate  # noqa: E402
 
 OFFSETS = {"100k": 100e3, "1k": 1e3}
 FLICKER_FLOOR = 10e6
@@ -347,20 +346,9 @@ def report(result):
     say(f"fom_100k_db = {pnoise.fom_db(result['figures']['100k'], result['carrier'], 100e3, result['power']):.2f}")
 
 
-def main():
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    except KeyError as missing:
-        sys.exit(f"error: {missing} is not set; run this bench through signoff")
-    start = time.monotonic()
-    try:
-        result = estimate(folder, header, netlist)
-    except MeasurementError as error:
-        sys.exit(f"error: {error}")
-    report(result)
-    say(f"pnoise bench took {(time.monotonic() - start) / 60:.1f} min")
+def run(folder, header, netlist):
+    report(estimate(folder, header, netlist))
 
 
 if __name__ == "__main__":
-    main()
+    command_bench(run, "pnoise")

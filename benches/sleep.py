@@ -1,9 +1,7 @@
 #!/usr/bin/env python3
 """Furlo power-down current after a full wake"""
 
-import os
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
@@ -12,8 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from furlo import measure, post  # noqa: E402
-from furlo.measure import MeasurementError  # noqa: E402
-from furlo.ngspice import fill, say, simulate  # noqa: E402
+from furlo.ngspice import command_bench, fill, say, simulate  # noqa: E402
 
 # Edge of the replayed detector output, as fast as the latch's own
 DET_RAMP_S = 50e-12
@@ -41,19 +38,5 @@ def run(folder, header, netlist):
     post.sleep(folder)
 
 
-def main():
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    except KeyError as missing:
-        sys.exit(f"error: {missing} is not set; run this bench through signoff")
-    start = time.monotonic()
-    try:
-        run(folder, header, netlist)
-    except MeasurementError as error:
-        sys.exit(f"error: {error}")
-    say(f"sleep bench took {(time.monotonic() - start) / 60:.1f} min")
-
-
 if __name__ == "__main__":
-    main()
+    command_bench(run, "sleep")

@@ -288,11 +288,23 @@ cover is not built yet says so, and its part stands in the pending list
        own supply current are not seen there.
      - change
      - No independent review of this change has been held yet. The sleep
-       bench keeps the transistor sequencer through a full wake, so the
-       transistor logic still reaches ready at every corner and its leakage
-       counts in the power-down current. The recorded mode-change runs are
-       to use the transistor sequencer.
+       bench takes the transistor sequencer through a full wake in a run of
+       its own (A3), so the transistor logic still reaches ready at every
+       corner and its leakage counts in the power-down current. The
+       recorded mode-change runs are to use the transistor sequencer.
      - ``top.t_ready_ns`` against ``sleep.t_ready_ns`` at each corner.
+   * - A3
+     - Bench change: the sleep bench wakes the analog blocks with the
+       sequencer as logic, then runs the transistor sequencer alone with
+       det replayed from that run, because one closed-loop transistor run
+       took 38 to 41 minutes a corner. A runt or late edge of the
+       transistor logic no longer reaches the analog blocks there.
+     - change
+     - No independent review of this change has been held yet. The post
+       fails a run whose transistor sequencer lands bias_en or ready more
+       than one clk period from the analog run, and adds the current that
+       its high outputs source into the analog blocks.
+     - ``sleep.i_pd_ua`` and ``sleep.t_ready_ns`` at each corner.
    * - L1
      - Drawn detector: its latch outputs coupled 48 fF on neighbouring
        tracks, so at ss_cold the trip left its window and ready never rose.

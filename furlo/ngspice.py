@@ -1,6 +1,8 @@
 """Deck templates and batch ngspice runs for the command benches."""
 
+import os
 import subprocess
+import sys
 import time
 from pathlib import Path
 
@@ -40,3 +42,18 @@ def simulate(folder, name, deck, label):
     if result.returncode != 0 or fatal:
         raise MeasurementError(f"{path.name} failed (exit {result.returncode}): {fatal[:3]}")
     say(f"{label}: {time.monotonic() - start:.0f} s")
+
+
+def command_bench(run, name):
+    """Run a command bench's run(folder, header, netlist) in the folder that signoff gives it."""
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    except KeyError as missing:
+        sys.exit(f"error: {missing} is not set; run this bench through signoff")
+    start = time.monotonic()
+    try:
+        run(folder, header, netlist)
+    except MeasurementError as error:
+        sys.exit(f"error: {error}")
+    say(f"{name} bench took {(time.monotonic() - start) / 60:.1f} min")

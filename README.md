@@ -14,19 +14,19 @@ Furlo is a 4.596 GHz local-oscillator hard macro on IHP SG13G2 for the RF chain 
 
 ## Results
 
-Every figure below comes from the schematics, simulated in ngspice at each corner by the sign-off run of `.ci/run` on a clean clone of commit bdebfe7, which took 3,610 s in all with both configurations run side by side. Its spec check ended OPEN after 3,124 s, with 14 of 20 items passed and the other six in the pending list, and its faults check passed in 394 s: the planted start-up fault leaves the core dead at every corner, and the startup row fails on it. The top bench runs the sequencer as its gate-level netlist in Icarus between kit buffers, and the sleep bench runs it as transistors (see `doc/notes/top-sequencer-runtime.md`). The drawn core is signed off on its own (see Drawn core below), but the macro's benches do not simulate its extraction yet. Three rows come from the drawn core's extraction instead and name their runs: ready at ss_cold with the whole macro on it, and the drawn detector's trip. The sign-off run draws the detector's mismatch samples at tt only, so its ss_cold and ff_hot figures come from `signoff sim signoff/furlo.toml detector --samples 20` at those corners, run before the core's wire-load estimates were removed from its schematic. The phase-noise figures are estimates: ngspice has no periodic noise analysis, so the pnoise bench combines impulse-sensitivity transients with `.noise` densities sampled along the cycle. Rows that still stand open are listed in `signoff/pending`.
+Every figure below comes from the schematics, simulated in ngspice at each corner by the sign-off run of `.ci/run` on a clean clone of commit bdebfe7, which took 3,610 s in all with both configurations run side by side. Its spec check ended OPEN after 3,124 s, with 14 of 20 items passed and the other six in the pending list, and its faults check passed in 394 s: the planted start-up fault leaves the core dead at every corner, and the startup row fails on it. The top bench runs the sequencer as its gate-level netlist in Icarus between kit buffers (see `doc/notes/top-sequencer-runtime.md`). The sleep bench wakes the analog blocks the same way, then runs the transistor sequencer alone with det replayed from that run and adds its current (see `doc/notes/sleep-bench-runtime.md`). Its two rows come from `signoff sim signoff/furlo.toml sleep` at each corner on commit e6ad6d8. The drawn core is signed off on its own (see Drawn core below), but the macro's benches do not simulate its extraction yet. Three rows come from the drawn core's extraction instead and name their runs: ready at ss_cold with the whole macro on it, and the drawn detector's trip. The sign-off run draws the detector's mismatch samples at tt only, so its ss_cold and ff_hot figures come from `signoff sim signoff/furlo.toml detector --samples 20` at those corners, run before the core's wire-load estimates were removed from its schematic. The phase-noise figures are estimates: ngspice has no periodic noise analysis, so the pnoise bench combines impulse-sensitivity transients with `.noise` densities sampled along the cycle. Rows that still stand open are listed in `signoff/pending`.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
 | Output frequency, code 4, 0.6 V | 4.527 to 4.665 GHz at tt, 4.2 to 5.0 GHz elsewhere | 4.622 GHz | 4.470 GHz | 4.801 GHz | top |
 | Ready after bias_en, core seeded by tank noise | 100 ns or less | 49.9 ns | 49.9 ns | 49.9 ns | top |
-| Ready after bias_en, transistor sequencer | none (printed) | 49.9 ns | 49.9 ns | 49.9 ns | sleep |
+| Ready after bias_en, transistor sequencer | none (printed) | 50.0 ns | 49.9 ns | 50.0 ns | sleep, on e6ad6d8 |
 | Ready after bias_en, drawn core's extraction | 100 ns or less |  | 49.6 ns |  | top, `corners/extracted_core.toml` |
 | Peak Vce through wake and sleep | 1.5 V or less | 0.99 V | 1.01 V | 0.95 V | top |
 | Total power after ready | 30 mW or less at tt | 20.4 mW | 15.3 mW | 25.3 mW | top |
 | vcore, lowest from bias_en to ldo_en low | within 10% of vddl | 1.174 V | 1.075 V | 1.235 V | top |
 | vcore, highest over the run | within 10% of vddl | 1.258 V | 1.193 V | 1.310 V | top |
-| Power-down current, last 1 us of 2 us asleep | 2 uA or less | 0.11 uA | 0.06 uA | 0.92 uA | sleep |
+| Power-down current, last 1 us of 2 us asleep | 2 uA or less | 0.11 uA | 0.06 uA | 0.92 uA | sleep, on e6ad6d8 |
 | Fine-tune spare each side of 4.596 GHz, best code | 20% or more | 35.4% (code 5) | 41.2% (code 2) | 26.2% (code 7) | tuning |
 | Output power into 100 ohm, worst code and tune | -5 dBm or more | -0.61 dBm | -2.62 dBm | 0.62 dBm | tuning |
 | Peak Vce, every code and tune, and cold at 1.26 V | 1.5 V or less | 0.98 V | 0.98 V | 0.98 V | tuning |
@@ -88,7 +88,7 @@ The time of each bench's longest single simulation at each corner in that run is
 
 The crossed corners (slow and hot, fast and cold at low supply, fast and hot at low supply, and passives against transistors) are run outside CI by `make crossed`, for the macro's schematics and for the drawn detector, and the first power-up from rails at zero by `make power-up`. Their results, failures included, are in `doc/corners.md`. The fine-tune spare misses at ss_bcs (16.9%, code 7), and in the power-up runs the varactor tap settles too far from its value at bias_en at ff_hot and ss_cold.
 
-The power-down current at ss_cold is the mean over the last microsecond of sleep, where the leakage is smaller than the charge still flowing back from the capacitors, so it comes out slightly negative.
+The power-down current is the mean over the last microsecond of sleep. Of the 0.92 uA at ff_hot, the analog blocks draw 0.57 uA and the transistor sequencer 0.34 uA.
 
 ## Drawn core
 
