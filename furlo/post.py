@@ -221,6 +221,10 @@ SLEEP_WINDOW_S = 1e-6
 # The transistor sequencer must follow the analog run within one clk period
 SEQUENCER_AGREEMENT_S = 10e-9
 
+# A settled rail's mean over the two halves of the window agrees within 5%
+# of the specification's 2 uA
+SETTLED_TOLERANCE_A = 0.1e-6
+
 
 def wake_and_sleep(data, run):
     """bias_en and ready edges of one sleep run, which must reach ready, never fault, and sleep for the window."""
@@ -239,6 +243,19 @@ def wake_and_sleep(data, run):
     return t_bias, t_ready, window
 
 
+def settled_mean(time, current, window, rail):
+    """Mean current of one rail over the window, which must be settled and not negative."""
+    middle = 0.5 * (window[0] + window[1])
+    halves = [mean_over(time, current, window[0], middle), mean_over(time, current, middle, window[1])]
+    if abs(halves[1] - halves[0]) > SETTLED_TOLERANCE_A:
+        raise measure.MeasurementError(f"{rail} current not settled: {halves[0] * 1e6:.4f} uA, "
+                                       f"then {halves[1] * 1e6:.4f} uA over the halves of the window")
+    mean = mean_over(time, current, *window)
+    if mean < 0:
+        raise measure.MeasurementError(f"{rail} current is negative in sleep: {mean * 1e6:.4f} uA")
+    return mean
+
+
 def sleep(folder):
     macro = measure.read_wrdata(folder / "sleep_macro.dat", list(SLEEP_MACRO_VECTORS))
     logic = measure.read_wrdata(folder / "sleep_seq.dat", list(SLEEP_SEQ_VECTORS))
@@ -249,9 +266,10 @@ def sleep(folder):
 
     # Add the transistor sequencer's logic-rail current to both rails of the
     # analog run, and what its high outputs source into the analog blocks
-    analog = mean_over(macro["time"], -(macro["i_vin"] + macro["i_vddl"]), *window)
+    analog = (settled_mean(macro["time"], -macro["i_vin"], window, "vin")
+              + settled_mean(macro["time"], -macro["i_vddl"], window, "vddl"))
     sourced = sum(max(0.0, mean_over(macro["time"], macro[pin], *window)) for pin in SLEEP_PINS)
-    sequencer = mean_over(logic["time"], -logic["i_vddl"], *seq_window)
+    sequencer = settled_mean(logic["time"], -logic["i_vddl"], seq_window, "sequencer vddl")
     print(f"asleep: analog blocks {analog * 1e6:.4f} uA, transistor sequencer {sequencer * 1e6:.4f} uA, "
           f"sourced by its outputs {sourced * 1e6:.4f} uA")
     print(f"t_ready_ns = {(seq_ready - seq_bias) * 1e9:.3f}")

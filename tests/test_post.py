@@ -337,7 +337,7 @@ def test_tank_wiring_reads_the_netlist(tmp_path, monkeypatch, capsys):
 # Sleep current after a full wake
 
 def write_sleep(folder, ready_at=920e-9, seq_ready_at=None, fault_at=None, analog_ua=0.7, sequencer_ua=0.2,
-                pin_ua=(0.0, 0.0, 0.0, 0.0)):
+                pin_ua=(0.0, 0.0, 0.0, 0.0), vddl_tail_ua=0.0):
     """The two sleep runs: both wake, reach ready and sleep; the analog rails, the sequencer's rail and its outputs leak."""
     time = np.linspace(0, 3e-6, 30001)
     step = lambda start, stop=np.inf: np.where((time >= start) & (time < stop), 1.2, 0.0)
@@ -350,7 +350,8 @@ def write_sleep(folder, ready_at=920e-9, seq_ready_at=None, fault_at=None, analo
     }
     macro = dict(common, vin=np.full_like(time, 1.8), ready=step(ready_at, 950e-9), det=step(905e-9, 975e-9),
                  i_vin=np.where(time > 2e-6, -0.5 * analog_ua * 1e-6, -10e-3),
-                 i_vddl=np.where(time > 2e-6, -0.5 * analog_ua * 1e-6, -50e-6))
+                 i_vddl=np.where(time > 2e-6, -0.5 * analog_ua * 1e-6 - vddl_tail_ua * 1e-6 * np.exp(-(time - 2e-6) / 0.3e-6),
+                                 -50e-6))
     for pin, current in zip(post.SLEEP_PINS, pin_ua):
         macro[pin] = np.where(time > 2e-6, current * 1e-6, 1e-6)
     logic = dict(common, ready=step(seq_ready_at or ready_at, 950e-9),
@@ -381,6 +382,22 @@ def test_sleep_counts_current_sourced_by_high_outputs(tmp_path, capsys):
     write_sleep(tmp_path, analog_ua=0.7, sequencer_ua=0.2, pin_ua=(0.0, -0.2, 0.0, 0.3))
     post.sleep(tmp_path)
     assert printed_figures(capsys.readouterr().out)["i_pd_ua"] == pytest.approx(1.2, rel=1e-3)
+
+
+def test_sleep_unsettled_or_negative_current_fails(tmp_path):
+    print("a vddl current still decaying through the window, then a rail returning charge")
+    write_sleep(tmp_path, vddl_tail_ua=1.0)
+    with pytest.raises(measure.MeasurementError, match="not settled"):
+        post.sleep(tmp_path)
+    write_sleep(tmp_path, analog_ua=-0.2)
+    with pytest.raises(measure.MeasurementError, match="negative"):
+        post.sleep(tmp_path)
+
+
+def test_sleep_small_settled_tail_passes(tmp_path, capsys):
+    write_sleep(tmp_path, vddl_tail_ua=0.1)
+    post.sleep(tmp_path)
+    assert printed_figures(capsys.readouterr().out)["i_pd_ua"] > 0.9
 
 
 def test_sleep_without_ready_fails(tmp_path):

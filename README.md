@@ -88,7 +88,7 @@ The time of each bench's longest single simulation at each corner in that run is
 
 The crossed corners (slow and hot, fast and cold at low supply, fast and hot at low supply, and passives against transistors) are run outside CI by `make crossed`, for the macro's schematics and for the drawn detector, and the first power-up from rails at zero by `make power-up`. Their results, failures included, are in `doc/corners.md`. The fine-tune spare misses at ss_bcs (16.9%, code 7), and in the power-up runs the varactor tap settles too far from its value at bias_en at ff_hot and ss_cold.
 
-The power-down current is the mean over the last microsecond of sleep. Of the 0.92 uA at ff_hot, the analog blocks draw 0.57 uA and the transistor sequencer 0.34 uA.
+The power-down current is the mean over the last microsecond of sleep, and the bench fails if a rail's current is negative there or moves by more than 0.1 uA between its two halves. Of the 0.92 uA at ff_hot, the analog blocks draw 0.57 uA and the transistor sequencer 0.34 uA.
 
 ## Drawn core
 

@@ -13,6 +13,6 @@ The wake in both decks was also shortened. en falls at 945 ns instead of 990 ns,
 
 Even so, the sleep bench stayed the longest of the sign-off run, 38 to 41 minutes a corner in the clean-clone run of bdebfe7, because the transistor netlist of the sequencer's cells cost nine tenths of every time point through the oscillation (see `top-sequencer-runtime.md`).
 
-The bench is now a script, `benches/sleep.py`, that makes two runs a corner. The first wakes and sleeps the analog blocks with the sequencer as its gate-level netlist in Icarus, as in the top bench, with that netlist's kit buffers on a rail of their own so that their current stays out of the figure. Zero-volt sources between the sequencer and the analog blocks sense what each output sources into them. The second run takes the transistor sequencer alone through the same clock, reset and wake request, with det replayed edge for edge from the first run. The figure adds the second run's logic-rail current to both rails of the first, plus the current sourced by the outputs held high. The post fails the bench if either run misses ready, raises fault or sleeps for less than 1 us, or if the transistor sequencer's bias_en or ready lands more than one clk period away from the first run's.
+The bench is now a script, `benches/sleep.py`, that makes two runs a corner. The first wakes and sleeps the analog blocks with the sequencer as its gate-level netlist in Icarus, as in the top bench, with that netlist's kit buffers on a rail of their own so that their current stays out of the figure. Zero-volt sources between the sequencer and the analog blocks sense what each output sources into them. The second run takes the transistor sequencer alone through the same clock, reset and wake request, with det replayed edge for edge from the first run. The figure adds the second run's logic-rail current to both rails of the first, plus the current sourced by the outputs held high. The post fails the bench if either run misses ready, raises fault or sleeps for less than 1 us, if the transistor sequencer's bias_en or ready lands more than one clk period away from the first run's, or if a rail's mean current is negative or differs by more than 0.1 uA between the two halves of the last microsecond. Read back over the runs below, the halves differed by at most 40 nA (vddl at tt, 117 then 77 nA).
 
 At ff_hot, `signoff sim signoff/furlo.toml sleep --corner ff_hot` on commit e6ad6d8 gave 0.917 uA (0.574 uA from the analog blocks, 0.343 uA from the transistor sequencer, 0.0004 uA sourced by its outputs) in 10.1 minutes, 4.4 for the first run and 5.7 for the second, with three other simulations on the machine. The single transistor run of bdebfe7 gave 0.92 uA there. The transistor sequencer no longer drives the analog blocks, so a runt or late edge of its own would no longer reach them in this bench. Its edges are held to the first run's within one clk period instead.
