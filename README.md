@@ -14,19 +14,19 @@ Furlo is a 4.596 GHz local-oscillator hard macro on IHP SG13G2 for the RF chain 
 
 ## Results
 
-Every figure below comes from the schematics, simulated in ngspice at each corner by the sign-off run of `.ci/run` on a clean clone of commit bdebfe7, which took 3,610 s in all with both configurations run side by side. Its spec check ended OPEN after 3,124 s, with 14 of 20 items passed and the other six in the pending list, and its faults check passed in 394 s: the planted start-up fault leaves the core dead at every corner, and the startup row fails on it. The top bench runs the sequencer as its gate-level netlist in Icarus between kit buffers (see `doc/notes/top-sequencer-runtime.md`). The sleep bench wakes the analog blocks the same way, then runs the transistor sequencer alone with det replayed from that run and adds its current (see `doc/notes/sleep-bench-runtime.md`). Its two rows come from `signoff sim signoff/furlo.toml sleep` at each corner on commit e6ad6d8. The drawn core is signed off on its own (see Drawn core below), but the macro's benches do not simulate its extraction yet. Three rows come from the drawn core's extraction instead and name their runs: ready at ss_cold with the whole macro on it, and the drawn detector's trip. The sign-off run draws the detector's mismatch samples at tt only, so its ss_cold and ff_hot figures come from `signoff sim signoff/furlo.toml detector --samples 20` at those corners, run before the core's wire-load estimates were removed from its schematic. The phase-noise figures are estimates: ngspice has no periodic noise analysis, so the pnoise bench combines impulse-sensitivity transients with `.noise` densities sampled along the cycle. Rows that still stand open are listed in `signoff/pending`.
+Every figure below comes from the schematics, simulated in ngspice at each corner by the sign-off run of `.ci/run` on a clean clone of commit fc8e695, which took 1,537 s in all with both configurations run side by side. Its spec check ended OPEN after 1,270 s, with 14 of 20 items passed and the other six in the pending list, and its faults check passed in 218 s: the planted start-up fault leaves the core dead at every corner, and the startup row fails on it. The top bench runs the sequencer as its gate-level netlist in Icarus between kit buffers (see `doc/notes/top-sequencer-runtime.md`). The sleep bench wakes the analog blocks the same way, then runs the transistor sequencer alone with det replayed from that run and adds its current (see `doc/notes/sleep-bench-runtime.md`). The drawn core is signed off on its own (see Drawn core below), but the macro's benches do not simulate its extraction yet. Three rows come from the drawn core's extraction instead and name their runs: ready at ss_cold with the whole macro on it, and the drawn detector's trip. The sign-off run draws the detector's mismatch samples at tt only, so its ss_cold and ff_hot figures come from `signoff sim signoff/furlo.toml detector --samples 20` at those corners, run before the core's wire-load estimates were removed from its schematic. The phase-noise figures are estimates: ngspice has no periodic noise analysis, so the pnoise bench combines impulse-sensitivity transients with `.noise` densities sampled along the cycle. Rows that still stand open are listed in `signoff/pending`.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
 | Output frequency, code 4, 0.6 V | 4.527 to 4.665 GHz at tt, 4.2 to 5.0 GHz elsewhere | 4.622 GHz | 4.470 GHz | 4.801 GHz | top |
 | Ready after bias_en, core seeded by tank noise | 100 ns or less | 49.9 ns | 49.9 ns | 49.9 ns | top |
-| Ready after bias_en, transistor sequencer | none (printed) | 50.0 ns | 49.9 ns | 50.0 ns | sleep, on e6ad6d8 |
+| Ready after bias_en, transistor sequencer | none (printed) | 50.0 ns | 49.9 ns | 50.0 ns | sleep |
 | Ready after bias_en, drawn core's extraction | 100 ns or less |  | 49.6 ns |  | top, `corners/extracted_core.toml` |
 | Peak Vce through wake and sleep | 1.5 V or less | 0.99 V | 1.01 V | 0.95 V | top |
 | Total power after ready | 30 mW or less at tt | 20.4 mW | 15.3 mW | 25.3 mW | top |
 | vcore, lowest from bias_en to ldo_en low | within 10% of vddl | 1.174 V | 1.075 V | 1.235 V | top |
 | vcore, highest over the run | within 10% of vddl | 1.258 V | 1.193 V | 1.310 V | top |
-| Power-down current, last 1 us of 2 us asleep | 2 uA or less | 0.11 uA | 0.06 uA | 0.92 uA | sleep, on e6ad6d8 |
+| Power-down current, last 1 us of 2 us asleep | 2 uA or less | 0.11 uA | 0.06 uA | 0.92 uA | sleep |
 | Fine-tune spare each side of 4.596 GHz, best code | 20% or more | 35.4% (code 5) | 41.2% (code 2) | 26.2% (code 7) | tuning |
 | Output power into 100 ohm, worst code and tune | -5 dBm or more | -0.61 dBm | -2.62 dBm | 0.62 dBm | tuning |
 | Peak Vce, every code and tune, and cold at 1.26 V | 1.5 V or less | 0.98 V | 0.98 V | 0.98 V | tuning |
@@ -69,22 +69,22 @@ The core's base divider runs from vddl, so the noise of your vddl rail reaches t
 
 ![Wake-up at typical](doc/plots/wake_tt.png)
 
-The plot is drawn by `doc/plots/plot_wake.py` from the typical top run of the same sign-off run.
+The plot is drawn by `doc/plots/plot_wake.py` from the typical top run of the sign-off run of bdebfe7, whose top figures at tt are those of the run above.
 
-The time of each bench's longest single simulation at each corner in that run is below, with up to eleven simulations sharing the eight cores, since the two configurations ran side by side.
+The time of each bench at each corner in that run is below. `.ci/run` gives the macro's configuration six cores and the drawn core's two, so that no simulation waits for a core. In the run of bdebfe7 each configuration took all eight, and with up to eleven simulations on the cores each ran about three times slower (the top bench took 11 minutes a corner there). The sleep bench, then one transistor run of 38 to 41 minutes a corner, now makes two shorter runs (see `doc/notes/sleep-bench-runtime.md`).
 
 | Bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| top | 11 min | 11 min | 11 min |
-| sleep | 38 min | 41 min | 38 min |
-| tuning | 16 min | 14 min | 17 min |
-| pnoise | 18 min | 18 min | 18 min |
-| startup | 12 min | 12 min | 12 min |
-| detector, one sample | 2 min |  |  |
-| ldo_loop | under 1 min | under 1 min | under 1 min |
-| pushing | 9 min |  |  |
-| core_spare (drawn core) | 27 min | 27 min | 25 min |
-| detector (drawn core), one run, seven runs side by side | 5 min | 5 min | 5 min |
+| top | 3.8 min | 3.7 min | 4.1 min |
+| sleep, both runs | 9.6 min | 9.6 min | 9.3 min |
+| tuning | 5.4 min | 5.4 min | 5.9 min |
+| pnoise | 6.0 min | 6.2 min | 6.5 min |
+| startup, each temperature | 4.7 min | 4.7 min | 5.5 min |
+| detector, one sample | 0.5 to 1.1 min |  |  |
+| ldo_loop, each point | under 1 min | under 1 min | under 1 min |
+| pushing | 3.0 min |  |  |
+| core_spare (drawn core) | 9.6 min | 9.8 min | 8.2 min |
+| detector (drawn core), one run | 2.0 min | 2.3 min | 2.3 min |
 
 The crossed corners (slow and hot, fast and cold at low supply, fast and hot at low supply, and passives against transistors) are run outside CI by `make crossed`, for the macro's schematics and for the drawn detector, and the first power-up from rails at zero by `make power-up`. Their results, failures included, are in `doc/corners.md`. The fine-tune spare misses at ss_bcs (16.9%, code 7), and in the power-up runs the varactor tap settles too far from its value at bias_en at ff_hot and ss_cold.
 
@@ -104,7 +104,7 @@ furlo_core is drawn in Magic by `layout/furlo_core.tcl`: the HBT pair in a commo
 | Detector trip on the extraction, vcore 70 mV below vddl | 100 to 300 mV |  | 189.7 mV |  | detector |
 | Planted layout fault (a missing TopVia1 under c3) | caught by LVS | caught |  |  | signoff run |
 
-The bounding box is 207 by 614 um (0.127 mm²). The sign-off run checks the drawn detector at nominal only, because its 20 mismatch samples on the extraction take about 100 minutes of one core a corner and CI is at its hour. `make core-mismatch` draws them at the three corners outside CI, and their spread is in the results table above. The ss_cold spare stands in the pending list. `.ci/run` on a clean clone of commit 7dd126a gave the same figures for this configuration, which ended SIGNOFF OPEN with only that row open. That whole run took 4,462 s, over the hour that CI aims at: the macro's configuration, run beside this one, ended SIGNOFF OPEN as before, with its spec check in 3,894 s and its faults check in 491 s.
+The bounding box is 207 by 614 um (0.127 mm²). The sign-off run checks the drawn detector at nominal only, because its 20 mismatch samples on the extraction take about 45 minutes of one core a corner (2.0 to 2.3 minutes a run in the sign-off run of fc8e695), and they have not been added to CI. `make core-mismatch` draws them at the three corners outside CI, and their spread is in the results table above. The ss_cold spare stands in the pending list. `.ci/run` on a clean clone of commit fc8e695 gave the same figures for this configuration, which ended SIGNOFF OPEN with only that row open, its spec check taking 1,104 s on two cores. That whole run took 1,537 s, with the macro's configuration run beside this one.
 
 ![furlo_core layout](doc/plots/furlo_core_layout.png)
 
@@ -146,7 +146,7 @@ Run the tests of the measurement code:
 
     make test
 
-The leaf schematics are drawn in xschem, with each device's size and the reason for it beside the device. furlo_core is drawn as four sheets (the HBT pair and feedback, the coarse bank, the varactors and their bias, and the detector), and its layout follows them. `layout/furlo_core.tcl` draws it in Magic with the kit's device generators and the kit's npn13G2 cells, and `signoff/furlo_core.toml` holds it to the kit's KLayout DRC, an LVS match in Netgen, and the core's fine-tune spare and detector trip on its extraction. MOS junction areas are left to the kit's models, which compute them from w and ng for a schematic. `make` alone netlists the xschem leaf cells into `build/netlist/`, synthesises the sequencer into `build/seq/furlo_seq.spice`, compiles its gate-level netlist for co-simulation into `build/seq/furlo_seq.vvp` and draws the core into `build/layout/furlo_core.gds`. `make signoff` runs `signoff run signoff/furlo.toml`, whose spec check took 65 minutes on 8 cores in the run above, followed by 9 minutes for the planted fault. `make crossed` runs the crossed corners, `make core-mismatch` the drawn detector's 20 mismatch samples at the three locked corners, and `make power-up` the first power-up from rails at zero at three corners (doc/corners.md). `corners/extracted_core.toml` runs any bench of the macro on the drawn core's extraction by hand, for example `signoff sim corners/extracted_core.toml top --corner ss_cold`. `sim/ngsim` runs a deck by hand with the kit's OSDI models.
+The leaf schematics are drawn in xschem, with each device's size and the reason for it beside the device. furlo_core is drawn as four sheets (the HBT pair and feedback, the coarse bank, the varactors and their bias, and the detector), and its layout follows them. `layout/furlo_core.tcl` draws it in Magic with the kit's device generators and the kit's npn13G2 cells, and `signoff/furlo_core.toml` holds it to the kit's KLayout DRC, an LVS match in Netgen, and the core's fine-tune spare and detector trip on its extraction. MOS junction areas are left to the kit's models, which compute them from w and ng for a schematic. `make` alone netlists the xschem leaf cells into `build/netlist/`, synthesises the sequencer into `build/seq/furlo_seq.spice`, compiles its gate-level netlist for co-simulation into `build/seq/furlo_seq.vvp` and draws the core into `build/layout/furlo_core.gds`. `make signoff` runs `signoff run signoff/furlo.toml`, whose spec check took 21 minutes on six cores in the run above, followed by 4 minutes for the planted fault. `make crossed` runs the crossed corners, `make core-mismatch` the drawn detector's 20 mismatch samples at the three locked corners, and `make power-up` the first power-up from rails at zero at three corners (doc/corners.md). `corners/extracted_core.toml` runs any bench of the macro on the drawn core's extraction by hand, for example `signoff sim corners/extracted_core.toml top --corner ss_cold`. `sim/ngsim` runs a deck by hand with the kit's OSDI models.
 
 Every package named here was served.
 
