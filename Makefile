@@ -69,11 +69,19 @@ signoff: deps all
 # Shortest bench of each block at the corners the locked set does not cross
 CROSSED := ss_hot,ff_cold_low,ff_hot_low,ss_bcs,ff_wcs
 
+# Every run is made even where an earlier one misses a row, and the target
+# fails at the end if any did
 crossed: deps all
-	@echo "== LDO loop, start-up, tuning and the nominal detector at $(CROSSED), outside CI (about 45 minutes on 4 cores)"
-	scripts/heartbeat.sh "crossed corners" signoff sim -j 4 --samples 0 corners/crossed.toml ldo_loop startup tuning detector --corner $(CROSSED) --out build/crossed
-	@echo "== the drawn detector at $(CROSSED), core rail at vddl, outside CI (about 10 minutes on 4 cores)"
-	scripts/heartbeat.sh "crossed corners, drawn core" signoff sim -j 4 --samples 0 --at vcore_drop=0 corners/crossed_core.toml detector --corner $(CROSSED) --out build/crossed_core
+	@status=0; \
+	echo "== LDO loop, start-up, tuning and the nominal detector at $(CROSSED), outside CI (about 40 minutes on 4 cores)"; \
+	scripts/heartbeat.sh "crossed corners" signoff sim -j 4 --samples 0 corners/crossed.toml ldo_loop startup tuning detector --corner $(CROSSED) --out build/crossed || status=1; \
+	echo "== power-down current with the transistor sequencer at $(CROSSED), outside CI (about 20 minutes on 4 cores)"; \
+	scripts/heartbeat.sh "crossed corners, sleep" signoff sim -j 4 corners/crossed.toml sleep --corner $(CROSSED) --out build/crossed_sleep || status=1; \
+	echo "== the drawn detector at $(CROSSED), core rail at vddl, outside CI (about 10 minutes on 4 cores)"; \
+	scripts/heartbeat.sh "crossed corners, drawn core" signoff sim -j 4 --samples 0 --at vcore_drop=0 corners/crossed_core.toml detector --corner $(CROSSED) --out build/crossed_core || status=1; \
+	echo "== the drawn core's fine-tune spare at $(CROSSED), outside CI (about 20 minutes on 4 cores)"; \
+	scripts/heartbeat.sh "crossed corners, drawn core spare" signoff sim -j 4 corners/crossed_core.toml core_spare --corner $(CROSSED) --out build/crossed_core_spare || status=1; \
+	exit $$status
 
 # The drawn detector's mismatch samples at the locked corners, outside CI
 core-mismatch: deps all
