@@ -86,7 +86,7 @@ The time of each bench at each corner in that run is below. `.ci/run` gives the 
 | core_spare (drawn core) | 9.6 min | 9.8 min | 8.2 min |
 | detector (drawn core), one run | 2.0 min | 2.3 min | 2.3 min |
 
-The crossed corners (slow and hot, fast and cold at low supply, fast and hot at low supply, and passives against transistors) are run outside CI by `make crossed`, for the macro's schematics and for the drawn detector, and the first power-up from rails at zero by `make power-up`. Their results, failures included, are in `doc/corners.md`. The fine-tune spare misses at ss_bcs (16.9%, code 7), and in the power-up runs the varactor tap settles too far from its value at bias_en at ff_hot and ss_cold.
+The crossed corners (slow and hot, fast and cold at low supply, fast and hot at low supply, and passives against transistors) are run outside CI by `make crossed`, for the macro's schematics and for the drawn core's extraction, and the first power-up from rails at zero by `make power-up`. Their results, failures included, are in `doc/corners.md`. On the extraction the fine-tune spare misses at every corner with wcs capacitors (-40.6% at ss_hot and -62.9% at ff_wcs in the run of 3e01bc3, besides the locked ss_cold), and on the schematic at the three crossings with bcs capacitors (6.5% at ss_bcs, 18.2% at ff_cold_low, 19.8% at ff_hot_low), where the extraction holds 35.3 to 49.3%. Every other row run there holds at every crossing, the power-down current with 0.94 uA at most (ff_wcs). In the power-up runs the varactor tap settles too far from its value at bias_en at ff_hot and ss_cold.
 
 The power-down current is the mean over the last microsecond of sleep, and the bench fails if a rail's current is negative there or moves by more than 0.1 uA between its two halves. Of the 0.92 uA at ff_hot, the analog blocks draw 0.57 uA and the transistor sequencer 0.34 uA.
 
@@ -110,7 +110,7 @@ The bounding box is 207 by 614 um (0.127 mm²). The sign-off run checks the draw
 
 The plot is drawn by `doc/plots/plot_core_layout.py` from `build/layout/furlo_core.gds`.
 
-On its extraction every coarse code runs about 4.5% below the schematic, because the routing, the varactor gate nodes and the bank switches' fingers add about 9% to the tank capacitance. The macro's benches therefore still simulate the schematic, and the core is to be re-centred in both views before they move onto the extraction. Three attempts with a smaller tp-tn capacitor showed that the coarse bank needs more range first, because function_tt holds code 4 at the centre while the corners need the whole bank on either side of it (see `doc/notes/core-layout-frequency-shift.md`). On the extracted core the fine-tune spare also fails at ss_hot, as at ss_cold: `signoff sim corners/crossed_core.toml core_spare --corner ss_hot` gave -42.2% on commit 5ff626e, whose tank nodes carried up to 1 fF more wiring than now.
+On its extraction every coarse code runs about 4.5% below the schematic, because the routing, the varactor gate nodes and the bank switches' fingers add about 9% to the tank capacitance. The macro's benches therefore still simulate the schematic, and the core is to be re-centred in both views before they move onto the extraction. Three attempts with a smaller tp-tn capacitor showed that the coarse bank needs more range first, because function_tt holds code 4 at the centre while the corners need the whole bank on either side of it (see `doc/notes/core-layout-frequency-shift.md`). On the extracted core the fine-tune spare also fails at the crossed corners with wcs capacitors, ss_hot and ff_wcs (see `doc/corners.md`).
 
 ## Ports
 

@@ -1,6 +1,6 @@
 # Crossed corners and power-up
 
-The locked corners put slow transistors with slow passives at the cold, low-supply end and fast with fast at the hot, high-supply end. The crossed corners below pair the ends the other ways. They are defined in `corners/crossed_corners.toml`, which `corners/crossed.toml` adds to the sign-off configuration and `corners/crossed_core.toml` to the drawn core's, and `make crossed` runs the shortest bench of each block at all of them outside CI: ldo_loop for the LDO, startup for the bias, core and LDO together, tuning for the bank, varactors and buffer, and detector (its nominal run, with no mismatch samples) for the detector, on the schematics and on the drawn core's extraction. The sequencer is logic, so it is not run here.
+The locked corners put slow transistors with slow passives at the cold, low-supply end and fast with fast at the hot, high-supply end. The crossed corners below pair the ends the other ways. They are defined in `corners/crossed_corners.toml`, which `corners/crossed.toml` adds to the sign-off configuration and `corners/crossed_core.toml` to the drawn core's. `make crossed` runs the shortest bench of each block at all of them outside CI: ldo_loop for the LDO, startup for the bias, core and LDO together, tuning for the bank, varactors and buffer, the nominal detector (no mismatch samples), and sleep for the power-down current with the transistor sequencer. On the drawn core's extraction it runs the detector and the core's fine-tune spare.
 
 | Corner | MOS | res, cap, hbt | vin | vddl | Temperature |
 |---|---|---|---|---|---|
@@ -10,35 +10,33 @@ The locked corners put slow transistors with slow passives at the cold, low-supp
 | ss_bcs | ss | bcs | 1.62 V | 1.14 V | -10 C |
 | ff_wcs | ff | wcs | 1.98 V | 1.26 V | 70 C |
 
-The ldo_loop and startup rows sweep temperature themselves, so their figures at a crossed corner cover both temperature ends with that corner's process and supplies.
+The ldo_loop and startup benches sweep temperature themselves, so their figures at a crossed corner cover both temperature ends with that corner's process and supplies. That is why ff_cold_low and ff_hot_low give the same figures there.
 
 ## Results
 
-The LDO figures come from `signoff sim -j 2 corners/crossed.toml ldo_loop` on the schematics of commit 9409135 (the LDO has not changed since). The startup and tuning figures come from `signoff sim -j 3 corners/crossed.toml startup tuning` on the schematics of commit 54111cf, with the new bias line filter, base bias and tap bypass.
+Every figure below comes from the commands of `make crossed`, run on commit 3e01bc3, except where a row names another run. The limits are those of the specification's rows: 45 degrees or more, 50 ns or less, 20% or more, -5 dBm or more, 1.5 V or less, 100 to 300 mV and 2 uA or less.
 
-| Corner | LDO phase margin, worst of 8 points | Start-up at -10 C | Start-up at 70 C | Fine-tune spare, best code | Output power, worst code and tune | Peak Vce |
+| Corner | LDO phase margin, worst of 8 points | Start-up at -10 C | Start-up at 70 C | Detector trip, nominal | Power-down current | Ready after bias_en, transistor sequencer |
 |---|---|---|---|---|---|---|
-| ss_hot | 57.7 deg | 17.8 ns | 23.3 ns | 48.2% (code 2) | -2.64 dBm | 0.98 V |
-| ff_cold_low | 56.7 deg | 10.2 ns | 11.8 ns | 30.9% | -0.25 dBm | 0.98 V |
-| ff_hot_low | 56.7 deg | 10.7 ns | 12.4 ns | 30.9% | -0.29 dBm | 0.98 V |
-| ss_bcs | 58.8 deg | 12.0 ns | 14.6 ns | 16.9% (code 7) | -1.18 dBm | 0.96 V |
-| ff_wcs | 54.6 deg | 14.8 ns | 18.1 ns | 30.3% (code 2) | -1.16 dBm | 0.99 V |
+| ss_hot | 58.0 deg | 18.7 ns | 26.1 ns | 224.2 mV | 0.072 uA | 49.9 ns |
+| ff_cold_low | 57.0 deg | 10.7 ns | 12.4 ns | 162.3 mV | 0.113 uA | 50.0 ns |
+| ff_hot_low | 57.0 deg | 10.7 ns | 12.4 ns | 189.1 mV | 0.822 uA | 50.0 ns |
+| ss_bcs | 59.5 deg | 12.0 ns | 14.6 ns | 167.6 mV | 0.083 uA | 50.0 ns |
+| ff_wcs | 54.3 deg | 14.8 ns | 18.1 ns | 227.3 mV | 0.937 uA (see below) | 50.0 ns (see below) |
 
-The limits are those of the specification's rows: 45 degrees or more, 50 ns or less, 20% or more, -5 dBm or more and 1.5 V or less. The start-up figures at ff_hot_low, ss_bcs and ff_wcs come from `signoff sim -j 3 corners/crossed.toml startup --corner ff_hot_low,ss_bcs,ff_wcs` on the schematics of commit ac350da. Those already hold the bias line on thick-oxide legs with its delayed release, which the start-up figures of the other two crossings predate.
+At ff_wcs the sleep bench found no operating point on commit 3e01bc3 and gave no figure. Leakage alone sets a few idle nodes of the sleeping bias legs, and Newton found no way there from zero. The deck now starts those nodes near their settled values with a nodeset, which moves the operating point at the other corners by under 0.1 mV (see `doc/notes/sleep-op-convergence.md`), and the ff_wcs figures come from `signoff sim corners/crossed.toml sleep --corner ff_wcs` on commit da5e82d, which added it. There the analog blocks draw 0.594 uA and the transistor sequencer 0.343 uA. The whole macro also ran the top bench at ff_wcs (`signoff sim corners/crossed.toml top --corner ff_wcs`, commit 3e01bc3): ready 49.9 ns after bias_en, 4.411 GHz at code 4 and 0.6 V, 24.4 mW, peak Vce 0.97 V and vcore from 1.242 to 1.295 V.
 
-On the extracted core the fine-tune spare also fails at ss_hot, as at ss_cold. The spare above is the schematic's. `signoff sim corners/crossed_core.toml core_spare --corner ss_hot` gave -42.2% on the drawn core of commit 5ff626e, whose tank nodes carried up to 1 fF more wiring than now, because code 0 tops out at 4.536 GHz there.
+The fine-tune spare is measured twice. The tuning bench runs the macro's schematics, whose core carries none of its drawn wiring. The core_spare bench runs the drawn core's extraction alone, which is what the specification's first row names.
 
-The detector figures come from `signoff sim -j 2 --samples 0 corners/crossed.toml detector` on the schematics of commit 64fb846 (the detector clock held high while bias_en is low, the bench fed from the LDO on vin), before the core was drawn. The row's window is 100 to 300 mV.
+| Corner | Fine-tune spare, schematic (best code) | Fine-tune spare, extraction (best code) | Output power, worst code and tune | Peak Vce, tuning |
+|---|---|---|---|---|
+| ss_hot | 41.6% (code 2) | -40.6% (code 0) | -3.09 dBm | 0.98 V |
+| ff_cold_low | 18.2% (code 7) | 47.5% (code 4) | -0.08 dBm | 0.98 V |
+| ff_hot_low | 19.8% (code 7) | 49.3% (code 4) | -0.18 dBm | 0.98 V |
+| ss_bcs | 6.5% (code 7) | 35.3% (code 4) | -1.45 dBm | 0.96 V |
+| ff_wcs | 38.6% (code 2) | -62.9% (code 0) | -0.42 dBm | 1.00 V |
 
-| Corner | Detector trip, nominal |
-|---|---|
-| ss_hot | 223.2 mV |
-| ff_cold_low | 162.0 mV |
-| ff_hot_low | 187.7 mV |
-| ss_bcs | 167.6 mV |
-| ff_wcs | 226.0 mV |
-
-The drawn detector's figures come from `signoff sim --samples 0 --at vcore_drop=0 corners/crossed_core.toml detector` on the extraction of commit e676f18, with the core rail held at vddl. At the five crossings above they lie within 3.5 mV of the schematic figures, which came from the macro's detector deck. The row at ss_hot with vddl at 1.26 V adds `--at vddl=1.26`.
+The drawn detector's figures come from `signoff sim --samples 0 --at vcore_drop=0 corners/crossed_core.toml detector` on the extraction of commit e676f18, whose layout is unchanged since, with the core rail held at vddl. They lie within 3.7 mV of the schematic figures above. The row at ss_hot with vddl at 1.26 V adds `--at vddl=1.26`.
 
 | Corner | Drawn detector trip, nominal |
 |---|---|
@@ -51,7 +49,11 @@ The drawn detector's figures come from `signoff sim --samples 0 --at vcore_drop=
 
 ## Failures
 
-The fine-tune spare misses at ss_bcs. Slow transistors with the smallest capacitors, at -10 C, put every code above the corners that the bank was centred for: code 7, the lowest, covers 4.566 to 4.744 GHz, so 4.596 GHz sits only 16.9% of the range from its low end. The bank reaches down far enough at every locked corner (31.8% at ff_hot), but not with the fast capacitors at the cold end, where the HBT and MOS capacitances are smallest too. It is listed in `signoff/pending` as `crossed_ss_bcs_tuning_spare`. A lower centre would mend it at the cost of the slow side (code 2 keeps 48% at ss_hot), or an eighth step at the slow end of the bank.
+The fine-tune spare misses on both views, at different corners.
+
+On the extraction it misses at every corner with wcs capacitors: ss_hot and ff_wcs here, and the locked ss_cold (-40.8% in the sign-off run). The routing, the varactor gate nodes and the bank switches' fingers lower every code (see Drawn core in the README), so with the largest capacitors even code 0, the highest, tops out below 4.596 GHz, at 4.538 GHz at ss_hot and 4.509 GHz at ff_wcs. It is the `furlo_core:spec:core_spare` row of `signoff/pending`, and the note on the core layout frequency shift records the three attempts to re-centre the tank. The bank needs more range before that can work.
+
+On the schematic it misses at the three crossings with bcs capacitors: ss_bcs, ff_cold_low and ff_hot_low. Without its drawn wiring the tank runs high, so with the smallest capacitors even code 7, the lowest, starts at 4.584 GHz at ss_bcs, 4.564 GHz at ff_cold_low and 4.561 GHz at ff_hot_low, and 4.596 GHz sits only 6.5%, 18.2% and 19.8% of the range above its low end. The extraction holds 35.3 to 49.3% there. These misses are listed as `crossed_tuning_spare` and stay listed until the macro's benches run on the extraction.
 
 ## Power-up runs
 

@@ -12,4 +12,4 @@ With rst_n low every enable is low, so several nodes of the sleeping macro have 
 3. A `.nodeset` of 0.5 V on the eight leakage-defined nodes lets Newton converge at ff_wcs. It only seeds the iteration, and the solution is the ordinary DC one. At ff_wcs it matches, within 2 uV at every node, the operating point that the deck with the sequencer's rail merged into vddl found without it. At the seven corners where the deck converged before (tt, ss_cold, ff_hot, ss_hot, ff_cold_low, ff_hot_low and ss_bcs), the operating points with and without the nodeset agree within 94 uV at every node and 0.1 pA in both supply currents, from hand runs of the deck's operating point.
 
 ## Fix
-The sleep deck carries the nodeset of attempt 3. `signoff sim corners/crossed.toml sleep --corner ff_wcs` with it gave the figure recorded under the crossed corners.
+The sleep deck carries the nodeset of attempt 3. `signoff sim corners/crossed.toml sleep --corner ff_wcs` with it, on commit da5e82d, reached ready 50.0 ns after bias_en and gave 0.937 uA of power-down current.
