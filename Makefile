@@ -75,7 +75,7 @@ crossed: deps all
 	@status=0; \
 	echo "== LDO loop, start-up, tuning and the nominal detector at $(CROSSED), outside CI (about 40 minutes on 4 cores)"; \
 	scripts/heartbeat.sh "crossed corners" signoff sim -j 4 --samples 0 corners/crossed.toml ldo_loop startup tuning detector --corner $(CROSSED) --out build/crossed || status=1; \
-	echo "== power-down current with the transistor sequencer at $(CROSSED), outside CI (about 20 minutes on 4 cores)"; \
+	echo "== power-down current with the transistor sequencer at $(CROSSED), outside CI (about 25 minutes on 4 cores)"; \
 	scripts/heartbeat.sh "crossed corners, sleep" signoff sim -j 4 corners/crossed.toml sleep --corner $(CROSSED) --out build/crossed_sleep || status=1; \
 	echo "== the drawn detector at $(CROSSED), core rail at vddl, outside CI (about 10 minutes on 4 cores)"; \
 	scripts/heartbeat.sh "crossed corners, drawn core" signoff sim -j 4 --samples 0 --at vcore_drop=0 corners/crossed_core.toml detector --corner $(CROSSED) --out build/crossed_core || status=1; \

@@ -22,9 +22,9 @@ vpin_det_clk det_clk_logic det_clk 0
 * KLU solves this large netlist faster than the default sparse solver
 .options klu
 
-* Leakage alone sets the idle bias legs and dummy emitters while asleep, so
-* Newton starts them near their settled 0.2 to 0.6 V; at ff_wcs it found no
-* operating point from zero
+* Leakage alone sets the idle bias legs and dummy emitters while asleep, and
+* Newton found no operating point from zero at ff_wcs, so it starts them near
+* their settled 0.2 to 0.6 V
 .nodeset v(xdut.xrf.xbias.tail_p_leg)=0.5 v(xdut.xrf.xbias.tail_p_dummy)=0.5
 .nodeset v(xdut.xrf.xbias.tail_n_leg)=0.5 v(xdut.xrf.xbias.tail_n_dummy)=0.5
 .nodeset v(xdut.xrf.xbias.tail_buf_leg)=0.5 v(xdut.xrf.xbias.tail_buf_dummy)=0.5

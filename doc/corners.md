@@ -14,7 +14,7 @@ The ldo_loop and startup benches sweep temperature themselves, so their figures 
 
 ## Results
 
-Every figure below comes from the commands of `make crossed`, run on commit 3e01bc3, except where a row names another run. The limits are those of the specification's rows: 45 degrees or more, 50 ns or less, 20% or more, -5 dBm or more, 1.5 V or less, 100 to 300 mV and 2 uA or less.
+Every figure below comes from the `signoff sim` commands that `make crossed` runs, run by hand on commit 3e01bc3 (sleep and core_spare two corners at a time), except where the text names another run. The limits are those of the specification's rows: 45 degrees or more, 50 ns or less, 20% or more, -5 dBm or more, 1.5 V or less, 100 to 300 mV and 2 uA or less.
 
 | Corner | LDO phase margin, worst of 8 points | Start-up at -10 C | Start-up at 70 C | Detector trip, nominal | Power-down current | Ready after bias_en, transistor sequencer |
 |---|---|---|---|---|---|---|
@@ -53,7 +53,7 @@ The fine-tune spare misses on both views, at different corners.
 
 On the extraction it misses at every corner with wcs capacitors: ss_hot and ff_wcs here, and the locked ss_cold (-40.8% in the sign-off run). The routing, the varactor gate nodes and the bank switches' fingers lower every code (see Drawn core in the README), so with the largest capacitors even code 0, the highest, tops out below 4.596 GHz, at 4.538 GHz at ss_hot and 4.509 GHz at ff_wcs. It is the `furlo_core:spec:core_spare` row of `signoff/pending`, and the note on the core layout frequency shift records the three attempts to re-centre the tank. The bank needs more range before that can work.
 
-On the schematic it misses at the three crossings with bcs capacitors: ss_bcs, ff_cold_low and ff_hot_low. Without its drawn wiring the tank runs high, so with the smallest capacitors even code 7, the lowest, starts at 4.584 GHz at ss_bcs, 4.564 GHz at ff_cold_low and 4.561 GHz at ff_hot_low, and 4.596 GHz sits only 6.5%, 18.2% and 19.8% of the range above its low end. The extraction holds 35.3 to 49.3% there. These misses are listed as `crossed_tuning_spare` and stay listed until the macro's benches run on the extraction.
+On the schematic it misses at the three crossings with bcs capacitors: ss_bcs, ff_cold_low and ff_hot_low. Without its drawn wiring the tank runs high, so with the smallest capacitors even code 7, the lowest, starts at 4.584 GHz at ss_bcs, 4.564 GHz at ff_cold_low and 4.561 GHz at ff_hot_low, and 4.596 GHz sits only 6.5%, 18.2% and 19.8% of the range above its low end. The extraction holds 35.3 to 49.3% there. These misses are listed as `crossed_tuning_spare` and stay listed until the macro's benches run on the extraction. The note `doc/notes/crossed-tuning-spare.md` covers both views.
 
 ## Power-up runs
 
